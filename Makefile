@@ -1,0 +1,33 @@
+PYTHON3 ?= python3
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+CONFIGS = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all install build main test lock clean
+
+all: main
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/installed
+
+build: install
+	$(PYTHON) -m orogen_analog all
+
+main: build
+	signoff run signoff/primitives.toml
+
+test: build
+	$(PYTHON) -m pytest -q
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# developers only: refresh the locked copies beside the configurations
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

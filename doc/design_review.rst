@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+We keep one row for each finding of the design review of the architecture, in our words.
+A finding is covered by the test or run named in its row. Until that test exists, the row
+names the entry of ``signoff/pending`` that stands for it. The second table holds the cases
+of the second review of the plan.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Dummies of an ABBA/BAAB pair share an end strip that is a drain, so a or b is tied to vss.
+     - serious
+     - Every matched device is drawn as two-finger units (S D S), so every shared strip and
+       both row ends carry the source net. A dummy takes the net of the strip that it shares on
+       both sides and has its gate on the off rail. The schematic netlists list the dummies too,
+       because LVS keeps a dummy whose diffusion and gate are on different nets (seen on
+       ``pair_nmos``, whose dummies sit on t with their gates on vss).
+     - LVS of ``pair_nmos`` and ``mirror_nmos`` in ``signoff run signoff/primitives.toml``;
+       ``tests/test_layout_writer.py`` (dummies at both ends, two sources on one strip refused).
+   * - R2
+     - At ss_2v7_cold the triode-gate replica stack needs about 2.96 V, so R rises and the phase
+       margin falls to 34 to 44 degrees.
+     - serious
+     - MR1 and MR2 in their own n-well tied to c; vbr from a replica chain; the hand analysis
+       reports the sink's headroom at every corner and fails below 0.1 V.
+     - Pending ``plan:sizing`` and ``ota:spec:pm``.
+   * - R3
+     - Channel-length modulation at 3.6 V pushes iq to 13.7 uA with the planned reference and
+       replica currents.
+     - serious
+     - IREF of 0.25 uA (MT = 20 units of MB), a replica chain of at most 0.25 uA, iq computed
+       with gds at every 3.6 V corner and 0.5 uA of margin.
+     - Pending ``plan:sizing`` and ``ota:spec:iq``. The mirror ratios are drawn in
+       ``designs/mirror_nmos.toml``.
+   * - R4
+     - In power-down the reference keeps flowing and a and b float, so ioff reaches tens of
+       microamps.
+     - serious
+     - Series switch on ibias, nb, vbr and d pulled down, c tied to vdd, the replica chain
+       opened; every bench feeds IREF from vdd through a bench PMOS source.
+     - Pending ``level_shifter:spec:ioff``. The mirror bench already feeds its references from
+       vdd through bench PMOS sources.
+   * - R5
+     - The 20-80 % slew measure never completes on the conventional OTA, which voids the compare
+       run.
+     - serious
+     - Rates between 20 % and 80 % of each edge's own excursion within its half-period.
+     - Pending ``plan:test:slew_macro``.
+   * - R6
+     - A case that fails voids the run (pulldown_small, a mismatch sample that never reaches
+       80 %) instead of failing the row.
+     - serious
+     - Gating figures only from always-defined measures; crossing measures in may_fail; one OTA
+       in the mismatch deck.
+     - Pending ``ota:spec:yield``, ``level_shifter:spec:switching`` and
+       ``plan:fault:pulldown_small``.
+   * - R7
+     - A metal strap over Rs may merge vo and vout, so the fault crashes instead of failing pm.
+     - serious
+     - Extract the patched copy first and draw the strap under the metal-resistor marker if the
+       ports merge.
+     - Pending ``plan:fault:rs_short_lvs``.
+   * - R8
+     - The SR swap test covers only the slew deck, while min(SR+, SR-) also feeds fom_ls,
+       slew_ratio and together.
+     - serious
+     - One shared macro for the rates and their minimum, tested in all three decks in both
+       orders.
+     - Pending ``plan:test:slew_macro`` and ``plan:fault:sr_swapped``.
+   * - R9
+     - About 440 simulation runs and the layout checks overrun the CI budget.
+     - serious
+     - Combined decks, layout faults that rebuild only their cells, CI timed under
+       ``taskset -c 0,1`` whenever load is added.
+     - The timed run named in ``README.md`` for today's load; timed again as benches are added.
+   * - R10
+     - With Kenh of 4 to 8 a shorted Rs need not fail pm.
+     - serious
+     - Kenh of 14 to 30 at every corner after extraction.
+     - Pending ``plan:fault:rs_short_pm`` and ``plan:sizing``.
+   * - R11
+     - Shrinking the W/L of a triode MOS raises R and Kenh, so the kenh_low fault would pass.
+     - minor
+     - The patch raises the W/L of MR (a shorter L) and says so in its first lines.
+     - Pending ``plan:fault:kenh_low``.
+   * - R12
+     - Thick-oxide NMOS mismatch was read as 41 mV of Vgs sigma; our probe gave 2.66 mV, but the
+       pair and loads still give about 5 mV of offset sigma against the 3 mV stretch row.
+     - partly confirmed
+     - ``pair_nmos`` holds 4 units (W = 40 um) per side; the loads grow where area allows.
+     - Pending ``plan:row:ota:offset_sigma`` and ``plan:row:primitives:pair_offset_sigma``.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - If ``reset`` redraws the mismatch inside a sample, each set-up of the mismatch deck sees
+       another circuit and ``together`` describes no real OTA.
+     - does not hold under signoff
+     - A probe of the mirror bench with ``op``, ``reset`` and ``op`` again, run by
+       ``signoff sim --schematic --samples 3`` at ff_3v6_cold, printed the same MT current before
+       and after ``reset`` in each sample and different currents between samples, as signoff's
+       help states. The mismatch deck will still print one device's threshold voltage in every
+       set-up and fail the sample if it changes.
+     - Pending ``plan:review2:mismatch_reset`` until the mismatch deck exists.
+   * - 2
+     - The fixed 0.5 uA margin on iq ignores the mismatch of the 1:20 bias mirror, and no bench
+       samples iq.
+     - serious, holds
+     - The mirror bench with 40 samples at ff_3v6_cold on the schematic (``signoff sim
+       signoff/primitives.toml mirror --corner ff_3v6_cold --samples 40 --schematic``) gave a
+       sigma of 6.9 % for the MT/MB ratio and 5.9 % for M6/M5, so iq spreads by about 0.7 uA as
+       the case says. The fix is to report iq from the mismatch deck and size MB, MT and the
+       nominal current so that iq plus three sigma stays below the iq row.
+     - Own row ``iq_mismatch`` in ``signoff/ota.toml`` (mean plus three sigma of 40 samples at
+       ff_3v6_cold, at most 12 uA), pending as ``ota:spec:iq_mismatch`` until sizing and the
+       mismatch deck exist.

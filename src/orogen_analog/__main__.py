@@ -1,0 +1,55 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import benches, magic, netlist, pdk, record
+from .primitives import mos_array
+
+ARRAYS = ["pair_nmos", "mirror_nmos"]
+
+
+def build_cells(root):
+    for name in ARRAYS:
+        source = f"designs/{name}.toml"
+        array = record.load(root / source)
+        (root / "cells" / f"{name}.spice").write_text(netlist.array_netlist(array, source))
+        print(f"cells/{name}.spice")
+
+
+def build_layouts(root):
+    out = root / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ARRAYS:
+        array = record.load(root / "designs" / f"{name}.toml")
+        drawing = mos_array.draw(array, pdk.rules(array.kit))
+        print(magic.run(drawing.tcl(name, "@GDS@"), name, out).relative_to(root))
+
+
+def build_benches(root):
+    mirror = record.load(root / "designs" / "mirror_nmos.toml")
+    deck = benches.render("mirror.sp.j2", benches.mirror_context(mirror))
+    (root / "benches" / "mirror.sp").write_text(deck)
+    print("benches/mirror.sp")
+
+
+STEPS = {"cells": build_cells, "layouts": build_layouts, "benches": build_benches}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="orogen_analog")
+    parser.add_argument("step", choices=["all", *STEPS])
+    parser.add_argument("--root", default=".", type=Path)
+    args = parser.parse_args(argv)
+    root = args.root.resolve()
+    try:
+        for name, step in STEPS.items():
+            if args.step in ("all", name):
+                step(root)
+    except (record.RecordError, pdk.PdkError, magic.LayoutError) as error:
+        print(f"orogen_analog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""Magic Tcl writer: every shape is painted by the script itself."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .pdk import PdkError
+
+
+class LayoutError(ValueError):
+    pass
+
+
+class Drawing:
+    def __init__(self, rules):
+        self.rules = rules
+        self.rects = []
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise LayoutError(f"empty {layer} rectangle at ({x0}, {y0})")
+        self.rects.append((layer, x0, y0, x1, y1))
+
+    def label(self, text, layer, x0, y0, x1, y1):
+        self.labels.append((text, layer, *sorted((x0, x1)), *sorted((y0, y1))))
+
+    def bbox(self):
+        xs = [r[1] for r in self.rects] + [r[3] for r in self.rects]
+        ys = [r[2] for r in self.rects] + [r[4] for r in self.rects]
+        return min(xs), min(ys), max(xs), max(ys)
+
+    def _box(self, x0, y0, x1, y1):
+        snap = self.rules.snap
+        return f"box {snap(x0)}um {snap(y0)}um {snap(x1)}um {snap(y1)}um"
+
+    def tcl(self, cell, gds_path):
+        lines = ["drc off", "snap internal", f"cellname rename (UNNAMED) {cell}", f"load {cell}"]
+        for layer, x0, y0, x1, y1 in self.rects:
+            lines += [self._box(x0, y0, x1, y1), f"paint {layer}"]
+        for index, (text, layer, x0, x1, y0, y1) in enumerate(self.labels, start=1):
+            lines += [self._box(x0, y0, x1, y1), f"label {text} c {layer}", f"port make {index}"]
+        lines += [
+            "select top cell",
+            f"save {cell}",
+            f"gds write {gds_path}",
+            "quit -noprompt",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PdkError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise PdkError(f"no Magic start-up file at {path}")
+    return path
+
+
+def run(tcl_text, cell, out_dir, timeout=600):
+    """Write CELL.tcl in out_dir, run Magic on it and return the GDS path."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    out_dir = Path(out_dir).resolve()
+    work = out_dir / f".{cell}.magic"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    gds = out_dir / f"{cell}.gds"
+    if gds.exists():
+        gds.unlink()
+    script = work / f"{cell}.tcl"
+    script.write_text(tcl_text.replace("@GDS@", str(gds)))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+        cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
+    )
+    (work / "magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not gds.is_file():
+        raise LayoutError(f"magic did not write {gds.name}; see {work / 'magic.log'}")
+    return gds

@@ -1,0 +1,38 @@
+"""Closed tap ring: p+ in the substrate around NMOS, n+ in an n-well around PMOS."""
+
+from dataclasses import dataclass
+
+TAP = {"nmos": ("mvpsubdiff", "mvpsubdiffcont"), "pmos": ("mvnsubdiff", "mvnsubdiffcont")}
+
+
+@dataclass
+class Ring:
+    inner: tuple
+    outer: tuple
+    mid_left: float
+    mid_right: float
+    label_box: tuple
+
+
+def draw_ring(drawing, rules, kind, x0, y0, x1, y1):
+    """Paint a ring whose inner edge is the box (x0, y0, x1, y1); return its outline."""
+    tap, contact = TAP[kind]
+    enclosure = rules["licon.7"]
+    width = rules.snap(rules["licon.1"] + 2 * enclosure)
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    sides = [
+        (outer[0], outer[1], x0, outer[3]),
+        (x1, outer[1], outer[2], outer[3]),
+        (outer[0], outer[1], outer[2], y0),
+        (outer[0], y1, outer[2], outer[3]),
+    ]
+    for sx0, sy0, sx1, sy1 in sides:
+        for layer in (tap, "locali", "metal1"):
+            drawing.rect(layer, sx0, sy0, sx1, sy1)
+        for layer in (contact, "viali"):
+            drawing.rect(layer, sx0 + enclosure, sy0 + enclosure, sx1 - enclosure, sy1 - enclosure)
+    if kind == "pmos":
+        grow = rules["difftap.19"] + 0.07
+        drawing.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    label_box = (outer[0], (y0 + y1) / 2 - width / 2, x0, (y0 + y1) / 2 + width / 2)
+    return Ring((x0, y0, x1, y1), outer, x0 - width / 2, x1 + width / 2, label_box)

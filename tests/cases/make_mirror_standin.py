@@ -1,0 +1,20 @@
+"""Types out mirror_standin.spice: mirror_nmos with one finger too many in MT and in M5."""
+
+from pathlib import Path
+
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+lines = [
+    "* Stand-in for mirror_nmos with ratio errors just past the mirror_ratio row.",
+    "* Typed out by make_mirror_standin.py beside it.",
+    ".subckt mirror_nmos nb t d vo vss",
+]
+for finger in range(2):
+    lines.append(f"XMB_{finger} nb nb vss vss {MODEL} W=5 L=1")
+for finger in range(41):
+    lines.append(f"XMT_{finger} t nb vss vss {MODEL} W=5 L=1")
+for finger in range(41):
+    lines.append(f"XM5_{finger} d d vss vss {MODEL} W=5 L=1")
+for finger in range(40):
+    lines.append(f"XM6_{finger} vo d vss vss {MODEL} W=5 L=1")
+lines.append(".ends mirror_nmos")
+Path(__file__).with_name("mirror_standin.spice").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,52 @@
+# orogen-analog
+
+orogen-analog is a Python library that sizes, draws, simulates and hands over 3.3 V interface
+circuits on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and
+`sky130_fd_pr__pfet_g5v0d10v5`. It writes schematic netlists from sizing records, paints every
+layout shape itself in Magic Tcl, and renders ngspice benches from Jinja2 templates. The first
+product is a class-AB buffer OTA with resistive local common-mode feedback, built from a set of
+matched primitives, and a level shifter that drives its power-down.
+
+Today the primitives `pair_nmos` (input pair, ABBA over BAAB) and `mirror_nmos` (MB/MT at 1:20
+and M5/M6 at 1:1) are drawn, extracted and measured. Everything not built yet is listed in
+`signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+```
+make            # builds every netlist, layout and deck, then signs off the primitives
+make test       # pytest, then signoff run on every configuration under signoff/
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | DRC, LVS, extraction, benches over corners and mismatch, and the project's sign-off |
+| ngspice | benches and the tests' hand checks |
+| Magic | runs the layout scripts and writes GDS, with the kit's `sky130A.magicrc` |
+| Netgen | LVS, run by signoff |
+| KLayout | DRC deck, run by signoff |
+| Python 3.11 | the library, with Jinja2 and pytest from PyPI |
+
+The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in `.venv`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `designs/` | sizing records, one per cell |
+| `cells/` | schematic netlists, generated from the records |
+| `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/design_review.rst` | review findings and what covers each |
+| `build/` | GDS and sign-off runs, never committed |
+
+## CI time
+
+`.ci/run` took WALL_TIME on a clean clone under `taskset -c 0,1` (RUN_NAME).
