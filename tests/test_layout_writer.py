@@ -66,7 +66,9 @@ def test_pair_has_dummies_at_both_ends(root):
     # each row: a dummy finger, eight device fingers, a dummy finger
     bottom = [r for r in gates if r[2] == gates[0][2]]
     assert len(bottom) == 10
-    ties = [r for r in drawing.rects if r[0] == "locali" and r[3] - r[1] > 1.0 and abs(r[4] - r[2] - 0.34) < 0.01]
+    rules = pdk.rules(array.kit)
+    height = rules["licon.1"] + 2 * rules["li.5"]
+    ties = [r for r in drawing.rects if r[0] == "locali" and r[3] - r[1] > 1.0 and abs(r[4] - r[2] - height) < 1e-6]
     assert len(ties) == 4
 
 
@@ -76,3 +78,11 @@ def test_bad_record_draws_nothing(tmp_path, root, cases):
     shutil.copy(root / "designs" / "mirror_nmos.toml", tmp_path / "designs" / "mirror_nmos.toml")
     assert cli.main(["layouts", "--root", str(tmp_path)]) == 1
     assert not list(tmp_path.glob("build/gds/*.gds"))
+
+
+def test_margin_under_its_rule_is_refused(root):
+    array = record.load(root / "designs" / "pair_nmos.toml")
+    rules = pdk.rules(array.kit)
+    rules.values["licon.11"] = 0.2
+    with pytest.raises(LayoutError, match="under rule licon.11"):
+        mos_array.draw(array, rules)

@@ -17,12 +17,15 @@ def build_cells(root):
 
 
 def build_layouts(root):
-    out = root / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
+    # every record is checked and drawn before Magic writes any GDS
+    drawings = {}
     for name in ARRAYS:
         array = record.load(root / "designs" / f"{name}.toml")
-        drawing = mos_array.draw(array, pdk.rules(array.kit))
-        print(magic.run(drawing.tcl(name, "@GDS@"), name, out).relative_to(root))
+        drawings[name] = mos_array.draw(array, pdk.rules(array.kit))
+    out = root / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for name, drawing in drawings.items():
+        print(magic.run(drawing, name, out).relative_to(root))
 
 
 def build_benches(root):

@@ -1,5 +1,3 @@
-"""Bench decks rendered from the Jinja2 templates."""
-
 from pathlib import Path
 
 import jinja2

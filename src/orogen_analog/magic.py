@@ -1,5 +1,3 @@
-"""Magic Tcl writer: every shape is painted by the script itself."""
-
 import os
 import shutil
 import subprocess
@@ -62,8 +60,7 @@ def magicrc():
     return path
 
 
-def run(tcl_text, cell, out_dir, timeout=600):
-    """Write CELL.tcl in out_dir, run Magic on it and return the GDS path."""
+def run(drawing, cell, out_dir, timeout=600):
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     out_dir = Path(out_dir).resolve()
@@ -75,7 +72,7 @@ def run(tcl_text, cell, out_dir, timeout=600):
     if gds.exists():
         gds.unlink()
     script = work / f"{cell}.tcl"
-    script.write_text(tcl_text.replace("@GDS@", str(gds)))
+    script.write_text(drawing.tcl(cell, gds))
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,

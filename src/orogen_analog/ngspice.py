@@ -1,5 +1,3 @@
-"""ngspice in batch: one thread a run, one folder a run."""
-
 import math
 import os
 import re

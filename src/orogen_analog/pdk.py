@@ -1,28 +1,21 @@
-"""Process rules used by the layout writers, in um, named as in the SKY130 periphery rules."""
-
 KITS = {
     "sky130": {
         "grid": 0.005,
 
         # DIFFUSION AND TAP
         "difftap.14": 0.29,       # thick-oxide diffusion width
-        "difftap.1": 0.15,        # tap width
         "difftap.15b": 0.37,      # thick-oxide n+ diffusion to p+ tap
-        "difftap.17": 0.33,       # n-well enclosure of thick-oxide p+ diffusion
         "difftap.19": 0.33,       # n-well enclosure of thick-oxide n+ tap
-        "difftap.9": 0.34,        # n+ diffusion to n-well
 
         # POLY
-        "poly.1a": 0.15,
         "poly.2": 0.21,
         "poly.4": 0.075,          # field poly to diffusion
         "poly.7": 0.25,           # diffusion beyond gate
         "poly.8": 0.13,           # poly endcap beyond diffusion
-        "mvgate.l": 0.50,         # shortest thick-oxide gate of the device models
+        "poly.1b": 0.50,          # gate length inside the thick-oxide marker
 
         # LICON
         "licon.1": 0.17,
-        "licon.2": 0.17,
         "licon.5c": 0.06,         # diffusion enclosure, two opposite sides
         "licon.7": 0.12,          # tap enclosure, one direction
         "licon.8a": 0.08,         # poly enclosure, two opposite sides
@@ -30,32 +23,16 @@ KITS = {
         "licon.14": 0.19,         # poly contact to diffusion
 
         # LOCAL INTERCONNECT
-        "li.1": 0.17,
-        "li.3": 0.17,
         "li.5": 0.08,             # enclosure of licon, one direction
 
-        # MCON AND MET1
-        "ct.1": 0.17,
-        "ct.2": 0.19,
-        "met1.1": 0.14,
-        "met1.2": 0.14,
-        "met1.4": 0.03,           # enclosure of mcon
+        # MET1
         "met1.5": 0.06,           # enclosure of mcon, one direction
 
-        # VIA AND MET2
+        # VIA1 AND MET2
         "via.1a": 0.15,
         "via.4a": 0.055,          # met1 enclosure of via
         "via.5a": 0.085,          # met1 enclosure of via, one direction
-        "met2.1": 0.14,
         "met2.2": 0.14,
-        "met2.4": 0.055,
-        "met2.5": 0.085,
-
-        # HIGH-VOLTAGE MARKER AND WELL
-        "hvi.1": 0.60,
-        "hvi.2a": 0.70,
-        "nwell.1": 0.84,
-        "nwell.2a": 1.27,
     },
 }
 

@@ -1,5 +1,3 @@
-"""Sizing records (designs/NAME.toml) of the MOS arrays."""
-
 import math
 import re
 import tomllib
@@ -96,8 +94,8 @@ def parse(data, where="record"):
     bulk = net(_need(data, "bulk", str, where), "bulk")
     finger_w = _positive(_need(data, "finger_w", float, where), "finger_w", where)
     length = _positive(_need(data, "l", float, where), "l", where)
-    if length < rules["mvgate.l"]:
-        raise RecordError(f"{where}: l = {length} um is shorter than the {rules['mvgate.l']} um gate of the device")
+    if length < rules["poly.1b"]:
+        raise RecordError(f"{where}: l = {length} um is shorter than rule poly.1b")
     if finger_w < rules["difftap.14"]:
         raise RecordError(f"{where}: finger_w = {finger_w} um is narrower than rule difftap.14")
 

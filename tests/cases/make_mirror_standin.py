@@ -1,5 +1,3 @@
-"""Types out mirror_standin.spice: mirror_nmos with one finger too many in MT and in M5."""
-
 from pathlib import Path
 
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"

@@ -1,5 +1,3 @@
-"""Closed tap ring: p+ in the substrate around NMOS, n+ in an n-well around PMOS."""
-
 from dataclasses import dataclass
 
 TAP = {"nmos": ("mvpsubdiff", "mvpsubdiffcont"), "pmos": ("mvnsubdiff", "mvnsubdiffcont")}
@@ -15,7 +13,6 @@ class Ring:
 
 
 def draw_ring(drawing, rules, kind, x0, y0, x1, y1):
-    """Paint a ring whose inner edge is the box (x0, y0, x1, y1); return its outline."""
     tap, contact = TAP[kind]
     enclosure = rules["licon.7"]
     width = rules.snap(rules["licon.1"] + 2 * enclosure)

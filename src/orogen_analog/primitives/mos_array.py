@@ -1,5 +1,3 @@
-"""MOS array of two-finger units (S D S) with dummies, routing tracks and a guard ring."""
-
 from dataclasses import dataclass, field
 
 from ..magic import Drawing, LayoutError
@@ -11,16 +9,50 @@ LAYERS = {
     "pmos": {"diff": "mvpdiff", "gate": "mvpmos", "contact": "mvpdc"},
 }
 
-# GEOMETRY
-CONTACT_GAP = 0.115     # diffusion contact edge to gate, above licon.11
-GATE_EXT = 0.30         # gate poly past the diffusion before the gate bar
-BAR = 0.41              # gate bar height, poly contact plus licon.8a margins
+# DRAWN MARGINS, EACH ABOVE ITS RULE
+CONTACT_GAP = 0.115     # diffusion contact to gate (licon.11)
+CONTACT_END = 0.12      # diffusion end to contact (licon.5c)
+MCON_END = 0.20         # diffusion end to mcon
+GATE_EXT = 0.30         # gate poly past the diffusion before the gate bar (poly.4)
+BAR = 0.41              # gate bar height (licon.1 and licon.8a)
 TRACK_PITCH = 0.70
 TRACK_CLEAR = 0.80      # diffusion edge to the first track centre
-PAD = 0.32              # met1 and met2 landing of a via1
-VIA = 0.26              # via1 as Magic draws it, cut plus via.4a
 EDGE_CLEAR = 0.80       # array edge to the first edge column
-RING_CLEAR = 0.60       # routing to the inner edge of the guard ring
+RING_CLEAR = 0.60       # routing to the inner edge of the guard ring (difftap.15b)
+
+
+@dataclass(frozen=True)
+class Dims:
+    contact: float
+    strip: float
+    li_end: float
+    met1_end: float
+    met1_half: float
+    pad_half: float
+    via: float
+    pad: float
+
+
+def _dims(rules):
+    contact = rules["licon.1"]
+    checks = [
+        (CONTACT_GAP, "licon.11"), (CONTACT_END, "licon.5c"), (GATE_EXT, "poly.4"),
+        (GATE_EXT + (BAR - contact) / 2, "licon.14"), ((BAR - contact) / 2, "licon.8a"),
+        (RING_CLEAR, "difftap.15b"), (contact + 2 * CONTACT_GAP, "poly.2"), (contact + 2 * CONTACT_GAP, "poly.7"), (TRACK_PITCH - rules["via.1a"] - 2 * rules["via.5a"], "met2.2"),
+    ]
+    for value, rule in checks:
+        if value < rules[rule]:
+            raise LayoutError(f"drawn margin {value:g} um is under rule {rule} ({rules[rule]:g} um)")
+    return Dims(
+        contact=contact,
+        strip=rules.snap(contact + 2 * CONTACT_GAP),
+        li_end=CONTACT_END - rules["li.5"],
+        met1_end=MCON_END - rules["met1.5"],
+        met1_half=contact / 2 + rules["met1.5"],
+        pad_half=contact / 2 + rules["li.5"],
+        via=rules["via.1a"] + 2 * rules["via.4a"],      # via1 as Magic draws it
+        pad=rules["via.1a"] + 2 * rules["via.5a"],      # met1 and met2 landing of a via1
+    )
 
 
 @dataclass
@@ -42,7 +74,7 @@ def _row(record, pattern, strip_w, x_origin):
     pitch = record.l + strip_w
     row = Row(pattern)
     finger_codes = []
-    for index, code in enumerate(pattern):
+    for code in pattern:
         finger_codes += [code] if code == DUMMY else [code, code]
     for k, code in enumerate(finger_codes):
         x0 = x_origin + k * pitch + strip_w
@@ -51,7 +83,7 @@ def _row(record, pattern, strip_w, x_origin):
     # strip nets: a unit is source, drain, source; dummies take the shared strip's net
     nets = [None] * (len(finger_codes) + 1)
     k = 0
-    for index, code in enumerate(pattern):
+    for code in pattern:
         if code == DUMMY:
             k += 1
             continue
@@ -90,12 +122,9 @@ def _ordered(nets):
 
 
 def draw(record, rules):
-    """Return the Drawing of an array record, or raise before anything is drawn."""
     layers = LAYERS[record.kind]
-    contact = rules["licon.1"]
-    strip_w = rules.snap(contact + 2 * CONTACT_GAP)
-    if CONTACT_GAP < rules["licon.11"]:
-        raise LayoutError("contact gap is under rule licon.11")
+    dims = _dims(rules)
+    contact, strip_w, pad, via = dims.contact, dims.strip, dims.pad, dims.via
     w = record.finger_w
     pitch = record.l + strip_w
 
@@ -137,11 +166,8 @@ def draw(record, rules):
         drawing.rect(layer, x0, ymap(index, y0), x1, ymap(index, y1))
 
     def landing(x, y):
-        drawing.rect("metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        drawing.rect("m2contact", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    def local(index, y):
-        return y if index == 0 else flip - y
+        drawing.rect("metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        drawing.rect("m2contact", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
 
     # ROWS
     for index, row in enumerate(rows):
@@ -154,23 +180,23 @@ def draw(record, rules):
             xc = (x0 + x1) / 2
             half = contact / 2
             rect(index, layers["diff"], x0, 0, x1, w)
-            rect(index, layers["contact"], xc - half, 0.12, xc + half, w - 0.12)
-            rect(index, "locali", xc - half, 0.04, xc + half, w - 0.04)
-            rect(index, "viali", xc - half, 0.20, xc + half, w - 0.20)
+            rect(index, layers["contact"], xc - half, CONTACT_END, xc + half, w - CONTACT_END)
+            rect(index, "locali", xc - half, dims.li_end, xc + half, w - dims.li_end)
+            rect(index, "viali", xc - half, MCON_END, xc + half, w - MCON_END)
             track = tracks[(f"strip{index}", net)]
-            rect(index, "metal1", x0 + 0.055, 0.14, x1 - 0.055, local(index, track))
+            rect(index, "metal1", xc - dims.met1_half, dims.met1_end, xc + dims.met1_half, ymap(index, track))
             landing(xc, track)
         for xc, x0, x1, net, dummy in row.gates:
             half = contact / 2
             top = -GATE_EXT - (BAR - contact) / 2
             rect(index, "poly", x0, -GATE_EXT - BAR, x1, -GATE_EXT)
             rect(index, "polycont", xc - half, top - contact, xc + half, top)
-            rect(index, "locali", xc - 0.165, top - contact - 0.085, xc + 0.165, top + 0.085)
+            rect(index, "locali", xc - dims.pad_half, top - contact - rules["li.5"], xc + dims.pad_half, top + rules["li.5"])
             if dummy and net == record.ring:
                 continue
             rect(index, "viali", xc - half, top - contact, xc + half, top)
-            track = local(index, tracks[(gate_region, net)])
-            rect(index, "metal1", xc - 0.16, top + 0.06, xc + 0.16, track)
+            track = ymap(index, tracks[(gate_region, net)])
+            rect(index, "metal1", xc - pad / 2, top + rules["met1.5"], xc + pad / 2, track)
             landing(xc, tracks[(gate_region, net)])
 
     # EDGE COLUMNS
@@ -190,15 +216,15 @@ def draw(record, rules):
         sides[side] += 1
         x = left - step if side == 0 else right + step
         columns[net] = x
-        drawing.rect("metal1", x - PAD / 2, min(ys) - PAD / 2, x + PAD / 2, max(ys) + PAD / 2)
+        drawing.rect("metal1", x - pad / 2, min(ys) - pad / 2, x + pad / 2, max(ys) + pad / 2)
         for y in ys:
             landing(x, y)
 
-    span0 = left - EDGE_CLEAR - max(sides[0] - 1, 0) * TRACK_PITCH - PAD
-    span1 = right + EDGE_CLEAR + max(sides[1] - 1, 0) * TRACK_PITCH + PAD
+    span0 = left - EDGE_CLEAR - max(sides[0] - 1, 0) * TRACK_PITCH - pad
+    span1 = right + EDGE_CLEAR + max(sides[1] - 1, 0) * TRACK_PITCH + pad
     for (region, net), y in tracks.items():
         if net != record.ring:
-            drawing.rect("metal2", span0, y - PAD / 2, span1, y + PAD / 2)
+            drawing.rect("metal2", span0, y - pad / 2, span1, y + pad / 2)
 
     # GUARD RING
     x0, y0, x1, y1 = drawing.bbox()
@@ -208,7 +234,7 @@ def draw(record, rules):
     # RING NET TRACKS AND DUMMY TIES
     for (region, net), y in tracks.items():
         if net == record.ring:
-            drawing.rect("metal2", ring.mid_left - PAD / 2, y - PAD / 2, ring.mid_right + PAD / 2, y + PAD / 2)
+            drawing.rect("metal2", ring.mid_left - pad / 2, y - pad / 2, ring.mid_right + pad / 2, y + pad / 2)
             landing(ring.mid_left, y)
             landing(ring.mid_right, y)
     for index, row in enumerate(rows):
@@ -217,9 +243,9 @@ def draw(record, rules):
                 continue
             top = -GATE_EXT - (BAR - contact) / 2
             if xc < 0:
-                rect(index, "locali", ring.inner[0] - 0.1, top - contact - 0.085, xc, top + 0.085)
+                rect(index, "locali", ring.inner[0] - 0.1, top - contact - rules["li.5"], xc, top + rules["li.5"])
             else:
-                rect(index, "locali", xc, top - contact - 0.085, ring.inner[2] + 0.1, top + 0.085)
+                rect(index, "locali", xc, top - contact - rules["li.5"], ring.inner[2] + 0.1, top + rules["li.5"])
 
     # PINS
     for port in record.ports:
@@ -230,5 +256,5 @@ def draw(record, rules):
         if not ys:
             raise LayoutError(f"{record.cell}: port {port} reaches no track")
         y = ys[0]
-        drawing.label(port, "metal2", span0, y - PAD / 2, span0 + PAD, y + PAD / 2)
+        drawing.label(port, "metal2", span0, y - pad / 2, span0 + pad, y + pad / 2)
     return drawing

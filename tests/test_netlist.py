@@ -1,0 +1,26 @@
+import re
+
+import pytest
+
+from orogen_analog import netlist, record
+
+
+@pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos"])
+def test_committed_netlist_is_written_from_its_record(root, name):
+    array = record.load(root / "designs" / f"{name}.toml")
+    text = netlist.array_netlist(array, f"designs/{name}.toml")
+    assert (root / "cells" / f"{name}.spice").read_text() == text
+
+
+@pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos"])
+def test_fingers_add_up_to_each_width(root, name):
+    array = record.load(root / "designs" / f"{name}.toml")
+    text = netlist.array_netlist(array, name)
+    assert not re.search(r"\bm\s*=", text, re.I)
+    for device in array.devices.values():
+        widths = [float(w) for w in re.findall(rf"^X{device.name}_\d+[ab] .* W=(\S+)", text, re.M)]
+        assert sum(widths) == pytest.approx(device.w)
+    dummies = re.findall(r"^XMD\d_\d (\S+) (\S+) (\S+) ", text, re.M)
+    assert len(dummies) == 2 * len(array.rows)
+    for drain, gate, source in dummies:
+        assert drain == source and gate == array.off
