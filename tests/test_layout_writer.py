@@ -86,3 +86,12 @@ def test_margin_under_its_rule_is_refused(root):
     rules.values["licon.11"] = 0.2
     with pytest.raises(LayoutError, match="under rule licon.11"):
         mos_array.draw(array, rules)
+
+
+def test_missing_kit_files_fail(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pdk.PdkError, match="PDK_ROOT is not set"):
+        pdk.kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pdk.PdkError, match="no Magic start-up file"):
+        pdk.kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")

@@ -1,9 +1,8 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
-from .pdk import PdkError
+from .pdk import kit_file
 
 
 class LayoutError(ValueError):
@@ -50,16 +49,6 @@ class Drawing:
         return "\n".join(lines) + "\n"
 
 
-def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PdkError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise PdkError(f"no Magic start-up file at {path}")
-    return path
-
-
 def run(drawing, cell, out_dir, timeout=600):
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
@@ -74,7 +63,7 @@ def run(drawing, cell, out_dir, timeout=600):
     script = work / f"{cell}.tcl"
     script.write_text(drawing.tcl(cell, gds))
     result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")), str(script)],
         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
     )
     (work / "magic.log").write_text(result.stdout + result.stderr)

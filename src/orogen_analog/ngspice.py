@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .pdk import PdkError
+from .pdk import kit_file
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w().]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -15,18 +15,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PdkError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise PdkError(f"no model library at {path}")
-    return path
-
-
 def header(corner="tt", vdd=3.3, temp=27, includes=()):
-    lines = [f".lib {model_library()} {corner}", f".param vdd={vdd:g}", f".temp {temp:g}"]
+    lines = [f".lib {kit_file('libs.tech/combined/sky130.lib.spice', 'model library')} {corner}", f".param vdd={vdd:g}", f".temp {temp:g}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
 

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 KITS = {
     "sky130": {
         "grid": 0.005,
@@ -46,6 +49,16 @@ DEVICES = {
 
 class PdkError(ValueError):
     pass
+
+
+def kit_file(relative, what):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PdkError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / relative
+    if not path.is_file():
+        raise PdkError(f"no {what} at {path}")
+    return path
 
 
 class Rules:
