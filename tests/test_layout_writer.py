@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from orogen_analog import __main__ as cli
-from orogen_analog import pdk, record
+from orogen_analog import magic, pdk, record
 from orogen_analog.magic import LayoutError
 from orogen_analog.primitives import mos_array
 
@@ -95,3 +95,19 @@ def test_missing_kit_files_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(pdk.PdkError, match="no Magic start-up file"):
         pdk.kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
+
+
+def test_unknown_layer_is_refused_before_magic(root):
+    drawing = magic.Drawing(pdk.rules("sky130"))
+    with pytest.raises(LayoutError, match="'mvnfoo'"):
+        drawing.rect("mvnfoo", 0, 0, 1, 1)
+
+
+def test_magic_complaint_leaves_no_gds(monkeypatch, tmp_path):
+    monkeypatch.setattr(magic, "MAGIC_LAYERS", magic.MAGIC_LAYERS | {"mvnfoo"})
+    drawing = magic.Drawing(pdk.rules("sky130"))
+    drawing.rect("poly", 0, 0, 1, 1)
+    drawing.rect("mvnfoo", 0, 0, 1, 1)
+    with pytest.raises(LayoutError, match="Unrecognized layer"):
+        magic.run(drawing, "broken", tmp_path)
+    assert not (tmp_path / "broken.gds").exists()

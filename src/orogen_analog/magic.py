@@ -1,8 +1,19 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from .pdk import kit_file
+
+
+MAGIC_LAYERS = {
+    "mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvndc", "mvpdc",
+    "mvpsubdiff", "mvpsubdiffcont", "mvnsubdiff", "mvnsubdiffcont", "nwell",
+    "poly", "polycont", "locali", "viali", "metal1", "m2contact", "metal2",
+}
+
+# Magic goes on after these and still writes a GDS
+MAGIC_FAULTS = re.compile(r"Unrecognized layer|Unknown layer|^Error|invalid command name|wrong # args", re.M)
 
 
 class LayoutError(ValueError):
@@ -16,6 +27,8 @@ class Drawing:
         self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
+        if layer not in MAGIC_LAYERS:
+            raise LayoutError(f"layer {layer!r} is not one that the writer paints")
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
@@ -23,6 +36,8 @@ class Drawing:
         self.rects.append((layer, x0, y0, x1, y1))
 
     def label(self, text, layer, x0, y0, x1, y1):
+        if layer not in MAGIC_LAYERS:
+            raise LayoutError(f"label {text} is on layer {layer!r}, which the writer does not paint")
         self.labels.append((text, layer, *sorted((x0, x1)), *sorted((y0, y1))))
 
     def bbox(self):
@@ -66,7 +81,12 @@ def run(drawing, cell, out_dir, timeout=600):
         ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")), str(script)],
         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
     )
-    (work / "magic.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    (work / "magic.log").write_text(output)
+    fault = MAGIC_FAULTS.search(output)
+    if fault:
+        gds.unlink(missing_ok=True)
+        raise LayoutError(f"magic stopped short of {gds.name} ({fault.group(0)}); see {work / 'magic.log'}")
     if result.returncode != 0 or not gds.is_file():
         raise LayoutError(f"magic did not write {gds.name}; see {work / 'magic.log'}")
     return gds
