@@ -56,69 +56,48 @@ def _dims(rules):
 
 
 @dataclass
-class Finger:
-    x0: float
-    x1: float
-    code: str
-
-
-@dataclass
 class Row:
-    pattern: str
-    fingers: list = field(default_factory=list)
+    fingers: list = field(default_factory=list)     # (x0, x1)
     strips: list = field(default_factory=list)      # (x0, x1, net)
     gates: list = field(default_factory=list)       # (x_centre, x0, x1, net, dummy)
 
 
-def _row(record, pattern, strip_w, x_origin):
+def _row(record, pattern, strip_w, snap):
+    """Lay the pattern out centred on x = 0: a unit is source, drain, source; a dummy is one finger."""
     pitch = record.l + strip_w
-    row = Row(pattern)
-    finger_codes = []
-    for code in pattern:
-        finger_codes += [code] if code == DUMMY else [code, code]
-    for k, code in enumerate(finger_codes):
-        x0 = x_origin + k * pitch + strip_w
-        row.fingers.append(Finger(x0, x0 + record.l, code))
-
-    # strip nets: a unit is source, drain, source; dummies take the shared strip's net
-    nets = [None] * (len(finger_codes) + 1)
+    count = sum(1 if code == DUMMY else 2 for code in pattern)
+    origin = snap(-(count * pitch + strip_w) / 2)
+    row = Row()
+    nets = [None] * (count + 1)
     k = 0
     for code in pattern:
+        first = origin + k * pitch + strip_w
         if code == DUMMY:
+            row.fingers.append((first, first + record.l))
+            row.gates.append((first + record.l / 2, first, first + record.l, record.off, True))
             k += 1
             continue
         device = record.devices[code]
+        second = first + pitch
+        row.fingers += [(first, first + record.l), (second, second + record.l)]
+        row.gates.append(((first + record.l + second) / 2, first, second + record.l, device.gate, False))
         for position, net in ((k, device.source), (k + 1, device.drain), (k + 2, device.source)):
             if nets[position] not in (None, net):
                 raise LayoutError(
                     f"{record.cell}: pattern {pattern!r} puts {nets[position]} and {net} on one strip")
             nets[position] = net
         k += 2
-    nets[0] = nets[1]
-    nets[-1] = nets[-2]
-    for k, net in enumerate(nets):
-        x0 = x_origin + k * pitch
-        row.strips.append((x0, x0 + strip_w, net))
 
-    k = 0
-    for code in pattern:
-        if code == DUMMY:
-            finger = row.fingers[k]
-            row.gates.append(((finger.x0 + finger.x1) / 2, finger.x0, finger.x1, record.off, True))
-            k += 1
-        else:
-            first, second = row.fingers[k], row.fingers[k + 1]
-            row.gates.append(((first.x1 + second.x0) / 2, first.x0, second.x1, record.devices[code].gate, False))
-            k += 2
+    # the outer strip of each dummy takes the net of the strip that it shares
+    nets[0], nets[-1] = nets[1], nets[-2]
+    for k, net in enumerate(nets):
+        x0 = origin + k * pitch
+        row.strips.append((x0, x0 + strip_w, net))
     return row
 
 
 def _ordered(nets):
-    seen = []
-    for net in nets:
-        if net not in seen:
-            seen.append(net)
-    return seen
+    return list(dict.fromkeys(nets))
 
 
 def draw(record, rules):
@@ -126,17 +105,11 @@ def draw(record, rules):
     dims = _dims(rules)
     contact, strip_w, pad, via = dims.contact, dims.strip, dims.pad, dims.via
     w = record.finger_w
-    pitch = record.l + strip_w
-
-    rows = []
-    for pattern in record.rows:
-        fingers = sum(1 if code == DUMMY else 2 for code in pattern)
-        width = fingers * pitch + strip_w
-        rows.append(_row(record, pattern, strip_w, rules.snap(-width / 2)))
+    rows = [_row(record, pattern, strip_w, rules.snap) for pattern in record.rows]
 
     # TRACK REGIONS
-    # row 0 has its gates below and its strips above; row 1 is flipped over the shared strip tracks
-    # each row has its own strip tracks, so that the drain columns of the two rows never cross
+    # Row 0 has its gates below and its strips above, and row 1 is its mirror image above it.
+    # Each row has its own strip tracks, so that the drain columns of the two rows never cross.
     gate_nets = []
     for row in rows:
         nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy and net == record.ring)]
@@ -172,10 +145,10 @@ def draw(record, rules):
     # ROWS
     for index, row in enumerate(rows):
         gate_region = f"gate{index}"
-        for finger in row.fingers:
-            rect(index, layers["gate"], finger.x0, 0, finger.x1, w)
-            rect(index, "poly", finger.x0, w, finger.x1, w + rules["poly.8"])
-            rect(index, "poly", finger.x0, -GATE_EXT, finger.x1, 0)
+        for x0, x1 in row.fingers:
+            rect(index, layers["gate"], x0, 0, x1, w)
+            rect(index, "poly", x0, w, x1, w + rules["poly.8"])
+            rect(index, "poly", x0, -GATE_EXT, x1, 0)
         for x0, x1, net in row.strips:
             xc = (x0 + x1) / 2
             half = contact / 2
