@@ -179,16 +179,14 @@ def draw(record, rules):
     by_net = {}
     for (region, net), y in tracks.items():
         by_net.setdefault(net, []).append(y)
-    columns = {}
     sides = [0, 0]
     for net, ys in by_net.items():
         if len(ys) < 2 or net == record.ring:
             continue
-        side = len(columns) % 2
+        side = sum(sides) % 2
         step = EDGE_CLEAR + sides[side] * TRACK_PITCH
         sides[side] += 1
         x = left - step if side == 0 else right + step
-        columns[net] = x
         drawing.rect("metal1", x - pad / 2, min(ys) - pad / 2, x + pad / 2, max(ys) + pad / 2)
         for y in ys:
             landing(x, y)
