@@ -29,6 +29,7 @@ class Dims:
     met1_end: float
     met1_half: float
     pad_half: float
+    gate_top: float
     via: float
     pad: float
 
@@ -50,6 +51,7 @@ def _dims(rules):
         met1_end=MCON_END - rules["met1.5"],
         met1_half=contact / 2 + rules["met1.5"],
         pad_half=contact / 2 + rules["li.5"],
+        gate_top=-GATE_EXT - (BAR - contact) / 2,       # top of the poly contact in the gate bar
         via=rules["via.1a"] + 2 * rules["via.4a"],      # via1 as Magic draws it
         pad=rules["via.1a"] + 2 * rules["via.5a"],      # met1 and met2 landing of a via1
     )
@@ -161,7 +163,7 @@ def draw(record, rules):
             landing(xc, track)
         for xc, x0, x1, net, dummy in row.gates:
             half = contact / 2
-            top = -GATE_EXT - (BAR - contact) / 2
+            top = dims.gate_top
             rect(index, "poly", x0, -GATE_EXT - BAR, x1, -GATE_EXT)
             rect(index, "polycont", xc - half, top - contact, xc + half, top)
             rect(index, "locali", xc - dims.pad_half, top - contact - rules["li.5"], xc + dims.pad_half, top + rules["li.5"])
@@ -212,7 +214,7 @@ def draw(record, rules):
         for xc, x0, x1, net, dummy in row.gates:
             if not (dummy and net == record.ring):
                 continue
-            top = -GATE_EXT - (BAR - contact) / 2
+            top = dims.gate_top
             if xc < 0:
                 rect(index, "locali", ring.inner[0] - 0.1, top - contact - rules["li.5"], xc, top + rules["li.5"])
             else:
