@@ -4,7 +4,7 @@ PYTHON = $(VENV)/bin/python
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install build main test lock clean
+.PHONY: all install build main test slew-test lock clean
 
 all: main
 
@@ -24,6 +24,10 @@ main: build
 test: build
 	$(PYTHON) -m pytest -q
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# the own test of the shared slew macro, run on this folder's own sources (fault sr_swapped)
+slew-test: install
+	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_slew_macro.py
 
 # developers only: refresh the locked copies beside the configurations
 lock:

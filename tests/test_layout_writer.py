@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -18,12 +19,19 @@ BAD_RECORDS = [
     ("zero_width.toml", "w must be positive"),
     ("missing_length.toml", "missing l"),
     ("not_toml.toml", "not TOML"),
+    ("row_device_in_two_sizes.toml", "(MT) is placed in rows 0 and 1, which differ in l or finger_w"),
+    ("row_missing_length.toml", "row 1 (DEFFED): missing l, neither in the row nor as a top-level default"),
+    ("row_short_length.toml", "row 1 (DEFFED): l = 0.4 um is shorter than rule poly.1b"),
+    ("row_unknown_key.toml", "row 1: unknown key 'L'"),
+    ("row_wider_than_row.toml", "(M5) needs 5 um a finger, wider than its row of 2.5 um"),
+    ("rows_given_twice.toml", "as rows or as [[row]] tables, not both"),
+    ("resistor_array.toml", "an array holds nmos or pmos, not res_high_po"),
 ]
 
 
 @pytest.mark.parametrize("case, message", BAD_RECORDS)
 def test_bad_record_names_its_fault(cases, case, message):
-    with pytest.raises(record.RecordError, match=message.replace("(", r"\(").replace(")", r"\)")):
+    with pytest.raises(record.RecordError, match=re.escape(message)):
         record.load(cases / case)
 
 
@@ -70,6 +78,37 @@ def test_pair_has_dummies_at_both_ends(root):
     height = rules["licon.1"] + 2 * rules["li.5"]
     ties = [r for r in drawing.rects if r[0] == "locali" and r[3] - r[1] > 1.0 and abs(r[4] - r[2] - height) < 1e-6]
     assert len(ties) == 4
+
+
+def test_top_level_sizes_are_the_default_of_each_row(root):
+    data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
+    del data["row"][1]["l"]
+    data["l"] = 1.5
+    array = record.parse(data)
+    assert [row.l for row in array.rows] == [8.0, 1.5]
+    assert array.device_at("E").l == 1.5
+    assert array.device_at("T").l == 8.0
+
+
+def test_mirror_rows_are_drawn_at_their_own_sizes(root):
+    array = record.load(root / "designs" / "mirror_nmos.toml")
+    drawing = mos_array.draw(array, pdk.rules(array.kit))
+    gates = [r for r in drawing.rects if r[0] == "mvnmos"]
+    bottom = min(r[2] for r in gates)
+    rows = [[r for r in gates if r[2] == bottom], [r for r in gates if r[2] != bottom]]
+    # a dummy finger at each end and two fingers a unit
+    assert [len(row) for row in rows] == [2 + 2 * 21, 2 + 2 * 4]
+    for row, (length, width) in zip(rows, [(8.0, 10.0), (1.0, 2.5)]):
+        assert {round(r[3] - r[1], 6) for r in row} == {length}
+        assert {round(r[4] - r[2], 6) for r in row} == {width}
+    assert min(r[2] for r in rows[1]) > max(r[4] for r in rows[0])
+    # each strip contact lies within the diffusion of its own row
+    contacts = [r for r in drawing.rects if r[0] == "mvndc"]
+    for row in rows:
+        y0, y1 = row[0][2], row[0][4]
+        inside = [r for r in contacts if y0 < r[2] and r[4] < y1]
+        assert len(inside) == len(row) + 1
+    assert len(contacts) == sum(len(row) + 1 for row in rows)
 
 
 def test_bad_record_draws_nothing(tmp_path, root, cases):

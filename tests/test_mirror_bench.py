@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from orogen_analog import benches, ngspice, record
@@ -43,11 +45,16 @@ def test_standin_just_past_each_limit(root, cases, tmp_path):
 
 
 def test_mirror_without_diode_is_refused(mirror):
-    devices = dict(mirror.devices)
-    devices["B"] = record.Device("B", "MB", "t", "nb", "vss", 10.0, 1, 0.25)
-    broken = record.ArrayRecord(**{**mirror.__dict__, "devices": devices})
+    devices = {**mirror.devices, "B": replace(mirror.devices["B"], drain="t")}
+    broken = replace(mirror, devices=devices)
     with pytest.raises(record.RecordError, match="not one diode and one output"):
         benches.mirror_context(broken)
+
+
+def test_mirror_of_two_lengths_is_refused(mirror):
+    devices = {**mirror.devices, "T": replace(mirror.devices["T"], l=1.0)}
+    with pytest.raises(record.RecordError, match="MB and MT differ in l"):
+        benches.mirror_context(replace(mirror, devices=devices))
 
 
 def test_missing_cell_fails_the_run(root, tmp_path):

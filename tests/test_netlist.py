@@ -24,3 +24,17 @@ def test_fingers_add_up_to_each_width(root, name):
     assert len(dummies) == 2 * len(array.rows)
     for drain, gate, source in dummies:
         assert drain == source and gate == array.off
+
+
+def test_fingers_carry_their_row_sizes(root):
+    array = record.load(root / "designs" / "mirror_nmos.toml")
+    text = netlist.array_netlist(array, "mirror_nmos")
+    sizes = {(float(w), float(l)) for w, l in re.findall(r"^X\S+ .* W=(\S+) L=(\S+)$", text, re.M)}
+    assert sizes == {(10.0, 8.0), (2.5, 1.0)}
+    for device in array.devices.values():
+        fingers = re.findall(rf"^X{device.name}_\d+[ab] .* W=(\S+) L=(\S+)$", text, re.M)
+        assert len(fingers) == 2 * device.units
+        assert {(float(w), float(l)) for w, l in fingers} == {(device.finger_w, device.l)}
+    for index, row in enumerate(array.rows):
+        dummies = re.findall(rf"^XMD{index}_\d .* W=(\S+) L=(\S+)$", text, re.M)
+        assert {(float(w), float(l)) for w, l in dummies} == {(row.finger_w, row.l)}

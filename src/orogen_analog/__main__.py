@@ -2,10 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, magic, netlist, pdk, record
+from . import benches, circuit, magic, netlist, pdk, record
 from .primitives import mos_array
 
 ARRAYS = ["pair_nmos", "mirror_nmos"]
+CIRCUITS = ["ota_rlcmfb", "ota_conventional"]
+OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
 
 def build_cells(root):
@@ -13,6 +15,11 @@ def build_cells(root):
         source = f"designs/{name}.toml"
         array = record.load(root / source)
         (root / "cells" / f"{name}.spice").write_text(netlist.array_netlist(array, source))
+        print(f"cells/{name}.spice")
+    for name in CIRCUITS:
+        source = f"designs/{name}.toml"
+        ota = circuit.load(root / source)
+        (root / "cells" / f"{name}.spice").write_text(circuit.netlist(ota, source))
         print(f"cells/{name}.spice")
 
 
@@ -34,6 +41,15 @@ def build_benches(root):
     (root / "benches" / "mirror.sp").write_text(deck)
     print("benches/mirror.sp")
 
+    ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
+    conventional = circuit.load(root / "designs" / "ota_conventional.toml")
+    decks = {name: benches.ota_context(ota) for name in OTA_BENCHES}
+    decks["compare"] = benches.ota_context(ota, reference=conventional)
+    decks["mismatch"] = benches.ota_context(ota, limits=benches.together_limits(root / "signoff" / "ota.limits.toml"))
+    for name, context in decks.items():
+        (root / "benches" / f"{name}.sp").write_text(benches.render(f"{name}.sp.j2", context))
+        print(f"benches/{name}.sp")
+
 
 STEPS = {"cells": build_cells, "layouts": build_layouts, "benches": build_benches}
 
@@ -48,7 +64,7 @@ def main(argv=None):
         for name, step in STEPS.items():
             if args.step in ("all", name):
                 step(root)
-    except (record.RecordError, pdk.PdkError, magic.LayoutError) as error:
+    except (record.RecordError, circuit.CircuitError, pdk.PdkError, magic.LayoutError) as error:
         print(f"orogen_analog: {error}", file=sys.stderr)
         return 1
     return 0

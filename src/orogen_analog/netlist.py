@@ -10,17 +10,16 @@ def array_netlist(record, source):
     because LVS keeps a dummy whose gate is on another net than its diffusion.
     """
     lines = [HEADER.format(source=source).rstrip(), f".subckt {record.cell} {' '.join(record.ports)}"]
-    per_finger = record.finger_w
     count = {code: 0 for code in record.devices}
-    for row_index, pattern in enumerate(record.rows):
+    for row_index, row in enumerate(record.rows):
         dummies = 0
-        for code in pattern:
+        for code in row.pattern:
             if code == DUMMY:
                 dummies += 1
-                net = _dummy_net(record, pattern, dummies % 2 == 1)
+                net = _dummy_net(record, row.pattern, dummies % 2 == 1)
                 lines.append(
                     f"XMD{row_index}_{dummies} {net} {record.off} {net} {record.bulk} "
-                    f"{record.model} W={per_finger:g} L={record.l:g}")
+                    f"{record.model} W={row.finger_w:g} L={row.l:g}")
                 continue
             device = record.devices[code]
             count[code] += 1
@@ -28,7 +27,7 @@ def array_netlist(record, source):
             for finger in "ab":
                 lines.append(
                     f"X{device.name}_{unit}{finger} {device.drain} {device.gate} {device.source} {record.bulk} "
-                    f"{record.model} W={per_finger:g} L={record.l:g}")
+                    f"{record.model} W={device.finger_w:g} L={device.l:g}")
     lines.append(f".ends {record.cell}")
     return "\n".join(lines) + "\n"
 

@@ -43,6 +43,21 @@ DEVICES = {
     "sky130": {
         "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
         "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
+        "res_high_po": "sky130_fd_pr__res_high_po",
+    },
+}
+
+# GATE OXIDE
+# toxe = 11.75 nm in the kit's g5v0d10v5 models, so about 2.94 fF/um2.
+COX_FF_UM2 = {"sky130": 3.9 * 8.854e-3 / 11.75}
+
+# RES_HIGH_PO AT NOMINAL
+# The kit's model: a head of 345.8 ohm/sq over w + 0.1558 um by 1 um, and a body of 325 ohm/sq over
+# w by l + 0.247 um; res corners move the body sheet by +45 and -48 ohm/sq.
+RESISTORS = {
+    "sky130": {
+        "res_high_po": {"sheet": 325.0, "head": 345.8, "head_w": 0.1558, "body_l": 0.247,
+                        "sheet_high": 370.0, "sheet_low": 277.0, "widths": (0.35, 0.69, 1.41, 2.85, 5.73)},
     },
 }
 
@@ -89,4 +104,18 @@ def device_model(kit, kind):
     try:
         return DEVICES[kit][kind]
     except KeyError:
-        raise PdkError(f"kit {kit} has no {kind!r} device; use nmos or pmos") from None
+        raise PdkError(f"kit {kit} has no {kind!r} device; use {', '.join(DEVICES[kit])}") from None
+
+
+def resistor(kit, kind):
+    device_model(kit, kind)
+    try:
+        return RESISTORS[kit][kind]
+    except KeyError:
+        raise PdkError(f"{kind} of kit {kit} is not a resistor") from None
+
+
+def resistance(kit, kind, w, l, sheet="sheet"):
+    """Ohms of a strip of res_high_po drawn w by l um, from the kit's head and body model."""
+    values = resistor(kit, kind)
+    return values["head"] / (w + values["head_w"]) + values[sheet] * (l + values["body_l"]) / w

@@ -14,6 +14,13 @@ class RecordError(ValueError):
 
 
 @dataclass(frozen=True)
+class Row:
+    pattern: str
+    l: float
+    finger_w: float
+
+
+@dataclass(frozen=True)
 class Device:
     code: str
     name: str
@@ -21,6 +28,8 @@ class Device:
     gate: str
     source: str
     w: float
+    l: float
+    finger_w: float
     units: int
     id_ua: float = None
 
@@ -35,8 +44,6 @@ class ArrayRecord:
     ring: str
     off: str
     bulk: str
-    finger_w: float
-    l: float
     rows: tuple
     devices: dict
 
@@ -77,6 +84,8 @@ def parse(data, where="record"):
     rules = pdk.rules(kit)
     kind = _need(data, "kind", str, where)
     pdk.device_model(kit, kind)
+    if kind not in ("nmos", "pmos"):
+        raise RecordError(f"{where}: an array holds nmos or pmos, not {kind}")
 
     ports = tuple(_need(data, "ports", list, where))
     nets = tuple(data.get("nets", []))
@@ -92,52 +101,90 @@ def parse(data, where="record"):
     ring = net(_need(data, "ring", str, where), "ring")
     off = net(_need(data, "off", str, where), "off rail")
     bulk = net(_need(data, "bulk", str, where), "bulk")
-    finger_w = _positive(_need(data, "finger_w", float, where), "finger_w", where)
-    length = _positive(_need(data, "l", float, where), "l", where)
-    if length < rules["poly.1b"]:
-        raise RecordError(f"{where}: l = {length} um is shorter than rule poly.1b")
-    if finger_w < rules["difftap.14"]:
-        raise RecordError(f"{where}: finger_w = {finger_w} um is narrower than rule difftap.14")
-
-    rows = tuple(_need(data, "rows", list, where))
-    if not 1 <= len(rows) <= 2:
-        raise RecordError(f"{where}: an array has one or two rows, not {len(rows)}")
-    for row in rows:
-        if not isinstance(row, str) or not re.fullmatch(r"D[A-Z]+D", row) or DUMMY in row[1:-1]:
-            raise RecordError(f"{where}: garbled pattern {row!r}; a row is D, device letters, D")
+    rows = _rows(data, rules, where)
 
     table = _need(data, "devices", dict, where)
     for row in rows:
-        for code in row[1:-1]:
+        for code in row.pattern[1:-1]:
             if code not in table:
-                raise RecordError(f"{where}: pattern {row!r} names device {code}, which is not in the record")
+                raise RecordError(f"{where}: pattern {row.pattern!r} names device {code}, which is not in the record")
     devices = {}
     for code, entry in table.items():
         here = f"{where}: device {code}"
         if not re.fullmatch(r"[A-Z]", code) or code == DUMMY:
             raise RecordError(f"{here}: a device code is one capital letter other than D")
-        units = sum(row.count(code) for row in rows)
-        if units == 0:
+        placed = [index for index, row in enumerate(rows) if code in row.pattern]
+        if not placed:
             raise RecordError(f"{here}: not placed in any row")
+        name = _need(entry, "name", str, here)
+        first = rows[placed[0]]
+        for index in placed[1:]:
+            if (rows[index].l, rows[index].finger_w) != (first.l, first.finger_w):
+                raise RecordError(
+                    f"{here} ({name}) is placed in rows {placed[0]} and {index}, which differ in l or finger_w, "
+                    f"so its fingers would not all be alike")
         device = Device(
             code=code,
-            name=_need(entry, "name", str, here),
+            name=name,
             drain=net(_need(entry, "drain", str, here), f"{code} drain"),
             gate=net(_need(entry, "gate", str, here), f"{code} gate"),
             source=net(_need(entry, "source", str, here), f"{code} source"),
             w=_positive(_need(entry, "w", float, here), "w", here),
-            units=units,
+            l=first.l,
+            finger_w=first.finger_w,
+            units=sum(row.pattern.count(code) for row in rows),
             id_ua=_current(entry, here),
         )
-        per_finger = device.w / (2 * units)
-        if per_finger > finger_w + 1e-9:
+        per_finger = device.w / (2 * device.units)
+        if per_finger > device.finger_w + 1e-9:
             raise RecordError(
-                f"{here} ({device.name}) needs {per_finger:g} um a finger, wider than its row of {finger_w:g} um")
-        if per_finger < finger_w - 1e-9:
+                f"{here} ({device.name}) needs {per_finger:g} um a finger, wider than its row of {device.finger_w:g} um")
+        if per_finger < device.finger_w - 1e-9:
             raise RecordError(
-                f"{here} ({device.name}) needs {per_finger:g} um a finger, narrower than its row of {finger_w:g} um")
+                f"{here} ({device.name}) needs {per_finger:g} um a finger, narrower than its row of {device.finger_w:g} um")
         devices[code] = device
-    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, finger_w, length, rows, devices)
+    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, rows, devices)
+
+
+def _rows(data, rules, where):
+    """Rows as `rows = [patterns]` or as `[[row]]` tables; a top-level l or finger_w is the default of every row."""
+    if "rows" in data and "row" in data:
+        raise RecordError(f"{where}: give the rows as rows or as [[row]] tables, not both")
+    if "row" in data:
+        tables = _need(data, "row", list, where)
+        if not all(isinstance(table, dict) for table in tables):
+            raise RecordError(f"{where}: each [[row]] is a table with pattern, l and finger_w")
+    else:
+        tables = [{"pattern": pattern} for pattern in _need(data, "rows", list, where)]
+    if not 1 <= len(tables) <= 2:
+        raise RecordError(f"{where}: an array has one or two rows, not {len(tables)}")
+
+    rows = []
+    for index, table in enumerate(tables):
+        here = f"{where}: row {index}"
+        unknown = set(table) - {"pattern", "l", "finger_w"}
+        if unknown:
+            raise RecordError(f"{here}: unknown key {sorted(unknown)[0]!r}; a row has pattern, l and finger_w")
+        if "pattern" not in table:
+            raise RecordError(f"{here}: missing pattern")
+        pattern = table["pattern"]
+        if not isinstance(pattern, str) or not re.fullmatch(r"D[A-Z]+D", pattern) or DUMMY in pattern[1:-1]:
+            raise RecordError(f"{where}: garbled pattern {pattern!r}; a row is D, device letters, D")
+        values = {}
+        for key in ("l", "finger_w"):
+            if key in table:
+                source = table
+            elif key in data:
+                source = data
+            else:
+                raise RecordError(f"{here} ({pattern}): missing {key}, neither in the row nor as a top-level default")
+            values[key] = _positive(_need(source, key, float, here), key, here)
+        if values["l"] < rules["poly.1b"]:
+            raise RecordError(f"{here} ({pattern}): l = {values['l']} um is shorter than rule poly.1b")
+        if values["finger_w"] < rules["difftap.14"]:
+            raise RecordError(f"{here} ({pattern}): finger_w = {values['finger_w']} um is narrower than rule difftap.14")
+        rows.append(Row(pattern, values["l"], values["finger_w"]))
+    return tuple(rows)
 
 
 def load(path):

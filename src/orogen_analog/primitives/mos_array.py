@@ -64,9 +64,9 @@ class Row:
     gates: list = field(default_factory=list)       # (x_centre, x0, x1, net, dummy)
 
 
-def _row(record, pattern, strip_w, snap):
+def _row(record, pattern, length, strip_w, snap):
     """Lay the pattern out centred on x = 0: a unit is source, drain, source; a dummy is one finger."""
-    pitch = record.l + strip_w
+    pitch = length + strip_w
     count = sum(1 if code == DUMMY else 2 for code in pattern)
     origin = snap(-(count * pitch + strip_w) / 2)
     row = Row()
@@ -75,14 +75,14 @@ def _row(record, pattern, strip_w, snap):
     for code in pattern:
         first = origin + k * pitch + strip_w
         if code == DUMMY:
-            row.fingers.append((first, first + record.l))
-            row.gates.append((first + record.l / 2, first, first + record.l, record.off, True))
+            row.fingers.append((first, first + length))
+            row.gates.append((first + length / 2, first, first + length, record.off, True))
             k += 1
             continue
         device = record.devices[code]
         second = first + pitch
-        row.fingers += [(first, first + record.l), (second, second + record.l)]
-        row.gates.append(((first + record.l + second) / 2, first, second + record.l, device.gate, False))
+        row.fingers += [(first, first + length), (second, second + length)]
+        row.gates.append(((first + length + second) / 2, first, second + length, device.gate, False))
         for position, net in ((k, device.source), (k + 1, device.drain), (k + 2, device.source)):
             if nets[position] not in (None, net):
                 raise LayoutError(
@@ -106,12 +106,13 @@ def draw(record, rules):
     layers = LAYERS[record.kind]
     dims = _dims(rules)
     contact, strip_w, pad, via = dims.contact, dims.strip, dims.pad, dims.via
-    w = record.finger_w
-    rows = [_row(record, pattern, strip_w, rules.snap) for pattern in record.rows]
+    widths = [row.finger_w for row in record.rows]
+    rows = [_row(record, row.pattern, row.l, strip_w, rules.snap) for row in record.rows]
 
     # TRACK REGIONS
     # Row 0 has its gates below and its strips above, and row 1 is its mirror image above it.
     # Each row has its own strip tracks, so that the drain columns of the two rows never cross.
+    # The rows may differ in finger width, so each row's tracks are counted from its own diffusion.
     gate_nets = []
     for row in rows:
         nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy and net == record.ring)]
@@ -122,13 +123,13 @@ def draw(record, rules):
     for k, net in enumerate(gate_nets[0]):
         tracks[("gate0", net)] = -(GATE_EXT + BAR + TRACK_CLEAR + k * TRACK_PITCH)
     for k, net in enumerate(strip_nets[0]):
-        tracks[("strip0", net)] = w + TRACK_CLEAR + k * TRACK_PITCH
+        tracks[("strip0", net)] = widths[0] + TRACK_CLEAR + k * TRACK_PITCH
     flip = None
     if len(rows) == 2:
-        top0 = w + TRACK_CLEAR + (len(strip_nets[0]) - 1) * TRACK_PITCH
-        flip = top0 + TRACK_PITCH + (len(strip_nets[1]) - 1) * TRACK_PITCH + TRACK_CLEAR + w    # y -> flip - y
+        top0 = widths[0] + TRACK_CLEAR + (len(strip_nets[0]) - 1) * TRACK_PITCH
+        flip = top0 + TRACK_PITCH + (len(strip_nets[1]) - 1) * TRACK_PITCH + TRACK_CLEAR + widths[1]    # y -> flip - y
         for k, net in enumerate(strip_nets[1]):
-            tracks[("strip1", net)] = flip - (w + TRACK_CLEAR + k * TRACK_PITCH)
+            tracks[("strip1", net)] = flip - (widths[1] + TRACK_CLEAR + k * TRACK_PITCH)
         for k, net in enumerate(gate_nets[1]):
             tracks[("gate1", net)] = flip + GATE_EXT + BAR + TRACK_CLEAR + k * TRACK_PITCH
 
@@ -147,6 +148,7 @@ def draw(record, rules):
     # ROWS
     for index, row in enumerate(rows):
         gate_region = f"gate{index}"
+        w = widths[index]
         for x0, x1 in row.fingers:
             rect(index, layers["gate"], x0, 0, x1, w)
             rect(index, "poly", x0, w, x1, w + rules["poly.8"])
