@@ -31,36 +31,46 @@ of the second review of the plan.
      - serious
      - MR1 and MR2 in their own n-well tied to c; vbr from a replica chain; the hand analysis
        reports the sink's headroom at every corner and fails below 0.1 V.
-     - Pending ``plan:sizing`` and ``ota:spec:pm``.
+     - ``sizing.check`` refuses a sink under 0.1 V at any corner (``tests/test_sizing.py``, a case
+       just past the limit); the sized design keeps 0.27 V at ss_2v7_cold. MR1 and MR2 on c and
+       MC2 on c' (net cr) are held by ``tests/test_ota_netlist.py``. The pm row on the schematic in
+       ``signoff run signoff/ota.toml``; after extraction it stays pending as ``ota:spec:pm``.
    * - R3
      - Channel-length modulation at 3.6 V pushes iq to 13.7 uA with the planned reference and
        replica currents.
      - serious
      - IREF of 0.25 uA (MT = 20 units of MB), a replica chain of at most 0.25 uA, iq computed
        with gds at every 3.6 V corner and 0.5 uA of margin.
-     - Pending ``plan:sizing`` and ``ota:spec:iq``. The mirror ratios are drawn in
-       ``designs/mirror_nmos.toml``.
+     - ``sizing.check`` refuses less than 0.5 uA of margin (``tests/test_sizing.py``); the iq row on
+       the schematic and the own row ``iq_mismatch`` (40 samples at ff_3v6_cold) in
+       ``signoff run signoff/ota.toml``. After extraction both stay pending.
    * - R4
      - In power-down the reference keeps flowing and a and b float, so ioff reaches tens of
        microamps.
      - serious
      - Series switch on ibias, nb, vbr and d pulled down, c tied to vdd, the replica chain
        opened; every bench feeds IREF from vdd through a bench PMOS source.
-     - Pending ``level_shifter:spec:ioff``. The mirror bench already feeds its references from
-       vdd through bench PMOS sources.
+     - The switches of the netlist are held by ``tests/test_ota_netlist.py``; every OTA bench feeds
+       IREF through the bench PMOS source of ``templates/ota_common.j2``. ioff stays pending as
+       ``level_shifter:spec:ioff`` until the enable bench exists.
    * - R5
      - The 20-80 % slew measure never completes on the conventional OTA, which voids the compare
        run.
      - serious
      - Rates between 20 % and 80 % of each edge's own excursion within its half-period.
-     - Pending ``plan:test:slew_macro``.
+     - ``tests/test_slew_macro.py`` (a step that does not complete still reads 2 V/us); the compare
+       bench over 12 corners in ``signoff run signoff/ota.toml``, where the conventional OTA reads
+       about 2.5 V/us.
    * - R6
      - A case that fails voids the run (pulldown_small, a mismatch sample that never reaches
        80 %) instead of failing the row.
      - serious
      - Gating figures only from always-defined measures; crossing measures in may_fail; one OTA
        in the mismatch deck.
-     - Pending ``ota:spec:yield``, ``level_shifter:spec:switching`` and
+     - ``benches/mismatch.sp`` builds together from values at fixed frequencies, whole-sweep
+       extremes and the slew macro, and every crossing measure is listed in ``may_fail`` in
+       ``signoff/ota.toml``. The yield row on the schematic (40 of 40 samples at both corners). The
+       level shifter's part stays pending as ``level_shifter:spec:switching`` and
        ``plan:fault:pulldown_small``.
    * - R7
      - A metal strap over Rs may merge vo and vout, so the fault crashes instead of failing pm.
@@ -74,7 +84,9 @@ of the second review of the plan.
      - serious
      - One shared macro for the rates and their minimum, tested in all three decks in both
        orders.
-     - Pending ``plan:test:slew_macro`` and ``plan:fault:sr_swapped``.
+     - ``tests/test_slew_macro.py`` renders the slew, compare and mismatch decks against stand-ins
+       with SR+ = 12 and SR- = 4 V/us and the reverse; the fault ``sr_swapped`` in
+       ``signoff/ota.toml`` is caught by it.
    * - R9
      - About 440 simulation runs and the layout checks overrun the CI budget.
      - serious
@@ -85,7 +97,10 @@ of the second review of the plan.
      - With Kenh of 4 to 8 a shorted Rs need not fail pm.
      - serious
      - Kenh of 14 to 30 at every corner after extraction.
-     - Pending ``plan:fault:rs_short_pm`` and ``plan:sizing``.
+     - ``sizing.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
+       reads 16.7 to 23.0 by hand. With Rs shorted the schematic loop gain keeps 2.8 to 7.9
+       degrees at the 12 corners (study in ``doc/ota_rlcmfb.md``). The fault itself stays pending
+       as ``plan:fault:rs_short_pm`` until the layout exists.
    * - R11
      - Shrinking the W/L of a triode MOS raises R and Kenh, so the kenh_low fault would pass.
      - minor
@@ -95,8 +110,11 @@ of the second review of the plan.
      - Thick-oxide NMOS mismatch was read as 41 mV of Vgs sigma; our probe gave 2.66 mV, but the
        pair and loads still give about 5 mV of offset sigma against the 3 mV stretch row.
      - partly confirmed
-     - ``pair_nmos`` holds 4 units (W = 40 um) per side; the loads grow where area allows.
-     - Pending ``plan:row:ota:offset_sigma`` and ``plan:row:primitives:pair_offset_sigma``.
+     - The pair is W = 20 um per side, because a W = 40 um pair cost about 7 degrees of phase margin
+       in an exploratory deck at tt (not kept); the loads are 10/2 um for area against mismatch.
+     - The stretch row offset_sigma reads 2.91 mV at tt over 40 samples in
+       ``signoff run signoff/ota.toml``; the pair's own row stays pending as
+       ``plan:row:primitives:pair_offset_sigma``.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -114,9 +132,10 @@ of the second review of the plan.
      - A probe of the mirror bench with ``op``, ``reset`` and ``op`` again, run by
        ``signoff sim --schematic --samples 3`` at ff_3v6_cold, printed the same MT current before
        and after ``reset`` in each sample and different currents between samples, as signoff's
-       help states. The mismatch deck will still print one device's threshold voltage in every
-       set-up and fail the sample if it changes.
-     - Pending ``plan:review2:mismatch_reset`` until the mismatch deck exists.
+       help states. The mismatch deck still reads v(xdut.nb) in every set-up and fails the
+       sample (together = 0) if it moves by a microvolt.
+     - ``benches/mismatch.sp`` (``redraw_uv``), and ``tests/test_slew_macro.py``, which reads it as
+       zero on a stand-in.
    * - 2
      - The fixed 0.5 uA margin on iq ignores the mismatch of the 1:20 bias mirror, and no bench
        samples iq.
@@ -127,5 +146,6 @@ of the second review of the plan.
        the case says. The fix is to report iq from the mismatch deck and size MB, MT and the
        nominal current so that iq plus three sigma stays below the iq row.
      - Own row ``iq_mismatch`` in ``signoff/ota.toml`` (mean plus three sigma of 40 samples at
-       ff_3v6_cold, at most 12 uA), pending as ``ota:spec:iq_mismatch`` until sizing and the
-       mismatch deck exist.
+       ff_3v6_cold, at most 12 uA), met on the schematic at 11.76 uA after MB and MT went to
+       W = 20 and 400 um at L = 8 um and the loads to L = 2 um (four runs in
+       ``doc/ota_rlcmfb.md``); pending as ``ota:spec:iq_mismatch`` until the layout exists.

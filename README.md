@@ -8,8 +8,9 @@ product is a class-AB buffer OTA with resistive local common-mode feedback, buil
 matched primitives, and a level shifter that drives its power-down.
 
 Today the primitives `pair_nmos` (input pair, ABBA over BAAB) and `mirror_nmos` (MB/MT at 1:20
-and M5/M6 at 1:1) are drawn, extracted and measured. Everything not built yet is listed in
-`signoff/pending`.
+and M5/M6 at 1:1) are drawn, extracted and measured. The OTAs `ota_rlcmfb` and
+`ota_conventional` are sized and simulated as schematics over every corner (`doc/ota_rlcmfb.md`),
+and their layouts are next. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -19,6 +20,16 @@ On a fresh machine, from the project's root:
 make            # builds every netlist, layout and deck, then signs off the primitives
 make test       # pytest, then signoff run on every configuration under signoff/
 ```
+
+The sizing records of the OTAs and the device tables under them are committed. They are written
+again, when a sizing choice changes, by
+
+```
+.venv/bin/python -m orogen_analog.tables.sweep    # gm/Id, gds and capacitance tables, 9 ngspice runs
+.venv/bin/python -m orogen_analog.sizing          # designs/ota_rlcmfb.toml, designs/ota_conventional.toml
+```
+
+and a test fails when a committed record differs from what the sizing code writes.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
@@ -41,10 +52,12 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 | path | contents |
 |---|---|
 | `designs/` | sizing records, one per cell |
+| `src/orogen_analog/tables/` | device tables and the sweep that writes them |
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/design_review.rst` | review findings and what covers each |
+| `doc/ota_rlcmfb.md` | the OTA's sizing and its schematic figures over the corners |
 | `build/` | GDS and sign-off runs, never committed |
 
 ## CI time
