@@ -61,3 +61,18 @@ def test_rs_is_res_high_po_from_vo_to_vout(root):
     resistors = circuit.load(root / "designs" / "ota_rlcmfb.toml").resistors
     assert resistors["RS"].kind == "res_high_po"
     assert resistors["RS"].ends == ("vo", "vout")
+
+
+def test_committed_benches_are_rendered(root):
+    from orogen_analog import __main__ as build, benches
+    for name, context in build.ota_decks(root).items():
+        assert (root / "benches" / f"{name}.sp").read_text() == benches.render(f"{name}.sp.j2", context), name
+
+
+def test_together_thresholds_come_from_the_locked_rows(root, tmp_path):
+    from orogen_analog import benches, record
+    assert benches.together_limits(root / "signoff" / "ota.limits.toml") == {"gain": 50, "ugf": 10, "pm": 45, "slew": 5}
+    broken = tmp_path / "ota.limits.toml"
+    broken.write_text((root / "signoff" / "ota.limits.toml").read_text().replace('figure = "slew.sr_min"', 'figure = "slew.sr_max"'))
+    with pytest.raises(record.RecordError, match="row slew"):
+        benches.together_limits(broken)

@@ -35,18 +35,23 @@ def build_layouts(root):
         print(magic.run(drawing, name, out).relative_to(root))
 
 
+def ota_decks(root):
+    """The context of every OTA bench, by bench name."""
+    ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
+    conventional = circuit.load(root / "designs" / "ota_conventional.toml")
+    decks = {name: benches.ota_context(ota) for name in OTA_BENCHES}
+    decks["compare"] = benches.ota_context(ota, reference=conventional)
+    decks["mismatch"] = benches.ota_context(ota, limits=benches.together_limits(root / "signoff" / "ota.limits.toml"))
+    return decks
+
+
 def build_benches(root):
     mirror = record.load(root / "designs" / "mirror_nmos.toml")
     deck = benches.render("mirror.sp.j2", benches.mirror_context(mirror))
     (root / "benches" / "mirror.sp").write_text(deck)
     print("benches/mirror.sp")
 
-    ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
-    conventional = circuit.load(root / "designs" / "ota_conventional.toml")
-    decks = {name: benches.ota_context(ota) for name in OTA_BENCHES}
-    decks["compare"] = benches.ota_context(ota, reference=conventional)
-    decks["mismatch"] = benches.ota_context(ota, limits=benches.together_limits(root / "signoff" / "ota.limits.toml"))
-    for name, context in decks.items():
+    for name, context in ota_decks(root).items():
         (root / "benches" / f"{name}.sp").write_text(benches.render(f"{name}.sp.j2", context))
         print(f"benches/{name}.sp")
 

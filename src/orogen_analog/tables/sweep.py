@@ -126,8 +126,8 @@ def saturation_rows(process, temp, results):
             where = f"{device['kind']} W={device['w']} L={device['l']} {process} {temp} C vds={vds:g}"
             for current in CURRENTS_UA:
                 point = bias_point(data, current * 1e-6, where)
-                # Currents beyond the reach of vgs = vdd get no row, which leaves the W=1 L=8 devices
-                # without their top one or two currents at some corners.
+                # Currents beyond the reach of vgs = vdd get no row, which leaves fingers of 1 um and
+                # less without their top currents at some corners.
                 if point is None:
                     break
                 if point["gm"] <= 0 or point["gds"] <= 0:
