@@ -244,15 +244,14 @@ def crossing(loop, rs_ohm):
     for _ in range(80):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop_gain(loop, rs_ohm, middle)) > 1 else (low, middle)
-    # unwrap from the phase at 1 kHz, which is near 180 degrees of inversion plus the dominant pole
-    phase = 0.0
+    # phase unwrapped in small steps from 1 kHz, where the loop gain is near its DC value
     previous = loop_gain(loop, rs_ohm, 1e3)
+    phase = math.degrees(math.atan2(previous.imag, previous.real))
     for step in range(1, 201):
         value = loop_gain(loop, rs_ohm, 1e3 * (low / 1e3) ** (step / 200))
         phase += math.degrees(math.atan2((value / previous).imag, (value / previous).real))
         previous = value
-    start = math.degrees(math.atan2(loop_gain(loop, rs_ohm, 1e3).imag, loop_gain(loop, rs_ohm, 1e3).real))
-    return low, 180 + start + phase
+    return low, 180 + phase
 
 
 def check(analysis, iq_max):
