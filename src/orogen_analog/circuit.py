@@ -1,10 +1,9 @@
-import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pdk
+from . import pdk, record
 
 MOS_KINDS = ("nmos", "pmos")
 
@@ -57,21 +56,11 @@ class Circuit:
 
 
 def _need(table, key, kind, where):
-    if key not in table:
-        raise CircuitError(f"{where}: missing {key}")
-    value = table[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise CircuitError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
-    return value
+    return record.need(table, key, kind, where, CircuitError)
 
 
 def _positive(table, key, where):
-    value = _need(table, key, float, where)
-    if not math.isfinite(value) or value <= 0:
-        raise CircuitError(f"{where}: {key} must be positive, not {value:g}")
-    return value
+    return record.positive(_need(table, key, float, where), key, where, CircuitError)
 
 
 def _name(value, where):

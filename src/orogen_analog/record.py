@@ -55,39 +55,43 @@ class ArrayRecord:
         return self.devices[code]
 
 
-def _need(table, key, kind, where):
+def need(table, key, kind, where, error=None):
+    """table[key] as kind, an int taken as a float; error is the exception class to raise."""
+    error = error or RecordError
     if key not in table:
-        raise RecordError(f"{where}: missing {key}")
+        raise error(f"{where}: missing {key}")
     value = table[key]
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise RecordError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
+        raise error(f"{where}: {key} must be {kind.__name__}, not {value!r}")
     return value
 
 
-def _positive(value, key, where):
+def positive(value, key, where, error=None):
     if not math.isfinite(value) or value <= 0:
-        raise RecordError(f"{where}: {key} must be positive, not {value}")
+        raise (error or RecordError)(f"{where}: {key} must be positive, not {value:g}")
     return value
+
+
 
 
 def _current(entry, where):
     if "id_ua" not in entry:
         return None
-    return _positive(_need(entry, "id_ua", float, where), "id_ua", where)
+    return positive(need(entry, "id_ua", float, where), "id_ua", where)
 
 
 def parse(data, where="record"):
-    cell = _need(data, "cell", str, where)
-    kit = _need(data, "kit", str, where)
+    cell = need(data, "cell", str, where)
+    kit = need(data, "kit", str, where)
     rules = pdk.rules(kit)
-    kind = _need(data, "kind", str, where)
+    kind = need(data, "kind", str, where)
     pdk.device_model(kit, kind)
     if kind not in ("nmos", "pmos"):
         raise RecordError(f"{where}: an array holds nmos or pmos, not {kind}")
 
-    ports = tuple(_need(data, "ports", list, where))
+    ports = tuple(need(data, "ports", list, where))
     nets = tuple(data.get("nets", []))
     known = set(ports) | set(nets)
     if len(known) != len(ports) + len(nets):
@@ -98,12 +102,12 @@ def parse(data, where="record"):
             raise RecordError(f"{where}: {role} is on unknown net {value!r}")
         return value
 
-    ring = net(_need(data, "ring", str, where), "ring")
-    off = net(_need(data, "off", str, where), "off rail")
-    bulk = net(_need(data, "bulk", str, where), "bulk")
+    ring = net(need(data, "ring", str, where), "ring")
+    off = net(need(data, "off", str, where), "off rail")
+    bulk = net(need(data, "bulk", str, where), "bulk")
     rows = _rows(data, rules, where)
 
-    table = _need(data, "devices", dict, where)
+    table = need(data, "devices", dict, where)
     for row in rows:
         for code in row.pattern[1:-1]:
             if code not in table:
@@ -116,7 +120,7 @@ def parse(data, where="record"):
         placed = [index for index, row in enumerate(rows) if code in row.pattern]
         if not placed:
             raise RecordError(f"{here}: not placed in any row")
-        name = _need(entry, "name", str, here)
+        name = need(entry, "name", str, here)
         first = rows[placed[0]]
         for index in placed[1:]:
             if (rows[index].l, rows[index].finger_w) != (first.l, first.finger_w):
@@ -126,10 +130,10 @@ def parse(data, where="record"):
         device = Device(
             code=code,
             name=name,
-            drain=net(_need(entry, "drain", str, here), f"{code} drain"),
-            gate=net(_need(entry, "gate", str, here), f"{code} gate"),
-            source=net(_need(entry, "source", str, here), f"{code} source"),
-            w=_positive(_need(entry, "w", float, here), "w", here),
+            drain=net(need(entry, "drain", str, here), f"{code} drain"),
+            gate=net(need(entry, "gate", str, here), f"{code} gate"),
+            source=net(need(entry, "source", str, here), f"{code} source"),
+            w=positive(need(entry, "w", float, here), "w", here),
             l=first.l,
             finger_w=first.finger_w,
             units=sum(row.pattern.count(code) for row in rows),
@@ -151,11 +155,11 @@ def _rows(data, rules, where):
     if "rows" in data and "row" in data:
         raise RecordError(f"{where}: give the rows as rows or as [[row]] tables, not both")
     if "row" in data:
-        tables = _need(data, "row", list, where)
+        tables = need(data, "row", list, where)
         if not all(isinstance(table, dict) for table in tables):
             raise RecordError(f"{where}: each [[row]] is a table with pattern, l and finger_w")
     else:
-        tables = [{"pattern": pattern} for pattern in _need(data, "rows", list, where)]
+        tables = [{"pattern": pattern} for pattern in need(data, "rows", list, where)]
     if not 1 <= len(tables) <= 2:
         raise RecordError(f"{where}: an array has one or two rows, not {len(tables)}")
 
@@ -178,7 +182,7 @@ def _rows(data, rules, where):
                 source = data
             else:
                 raise RecordError(f"{here} ({pattern}): missing {key}, neither in the row nor as a top-level default")
-            values[key] = _positive(_need(source, key, float, here), key, here)
+            values[key] = positive(need(source, key, float, here), key, here)
         if values["l"] < rules["poly.1b"]:
             raise RecordError(f"{here} ({pattern}): l = {values['l']} um is shorter than rule poly.1b")
         if values["finger_w"] < rules["difftap.14"]:
