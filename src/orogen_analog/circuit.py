@@ -1,7 +1,5 @@
 import re
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import pdk, record
 
@@ -130,14 +128,7 @@ def parse(data, where="record"):
 
 
 def load(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CircuitError(f"no sizing record at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CircuitError(f"{path}: not TOML ({error})") from None
-    return parse(data, where=str(path))
+    return parse(record.read_toml(path, error=CircuitError), where=str(path))
 
 
 # NETLIST

@@ -191,12 +191,15 @@ def _rows(data, rules, where):
     return tuple(rows)
 
 
-def load(path):
-    path = Path(path)
+def read_toml(path, what="sizing record", error=None):
+    error = error or RecordError
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise RecordError(f"no sizing record at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: not TOML ({error})") from None
-    return parse(data, where=str(path))
+        raise error(f"no {what} at {path}") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: not TOML ({reason})") from None
+
+
+def load(path):
+    return parse(read_toml(path), where=str(path))

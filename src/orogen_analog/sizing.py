@@ -1,11 +1,10 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import circuit, pdk, tables
+from . import circuit, pdk, record, tables
 
 KIT = "sky130"
 BRANCH_UA = 2.5             # per branch, as in the paper's Section 3
@@ -45,12 +44,7 @@ class Corner:
 
 
 def _read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizingError(f"no file at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML ({error})") from None
+    return record.read_toml(path, what="limits file", error=SizingError)
 
 
 def corners(limits):
