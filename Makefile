@@ -3,8 +3,9 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor
 
-.PHONY: all install build main test slew-test lock clean
+.PHONY: all install build main test layouts layout-check slew-test lock clean
 
 all: main
 
@@ -23,7 +24,16 @@ main: build
 
 test: build
 	$(PYTHON) -m pytest -q
+	$(MAKE) layout-check
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# layouts from this folder's own sources (fault spacing_cut)
+layouts: install
+	PYTHONPATH=src $(PYTHON) -m orogen_analog layouts
+
+# the own guard-ring and dummy check on every MOS array (faults ring_removed and dummies_removed)
+layout-check: layouts
+	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds)
 
 # the own test of the shared slew macro, run on this folder's own sources (fault sr_swapped)
 slew-test: install

@@ -1,9 +1,10 @@
 import pytest
 
 from orogen_analog import circuit, record
+from orogen_analog.primitives import poly_resistor
 
 
-@pytest.mark.parametrize("array", ["pair_nmos", "mirror_nmos"])
+@pytest.mark.parametrize("array", ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor"])
 def test_drawn_array_holds_the_sized_devices(root, array):
     ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
     drawn = record.load(root / "designs" / f"{array}.toml")
@@ -12,3 +13,11 @@ def test_drawn_array_holds_the_sized_devices(root, array):
         assert (device.drain, device.gate, device.source) == (sized.drain, sized.gate, sized.source), device.name
         assert (device.w, device.l, device.finger_w) == (sized.w, sized.l, sized.finger_w), device.name
         assert drawn.bulk == sized.bulk
+
+
+def test_drawn_resistor_is_the_sized_one(root):
+    ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
+    drawn = poly_resistor.load(root / "designs" / "poly_resistor.toml")
+    sized = ota.resistors[drawn.name]
+    assert (drawn.kind, drawn.ends, drawn.ring) == (sized.kind, tuple(sized.ends), sized.body)
+    assert (drawn.w, drawn.l, drawn.strips, drawn.connect) == (sized.w, sized.l, 1, "series")

@@ -6,7 +6,7 @@ import pytest
 from orogen_analog import __main__ as cli
 from orogen_analog import magic, pdk, record
 from orogen_analog.magic import LayoutError
-from orogen_analog.primitives import mos_array
+from orogen_analog.primitives import mos_array, poly_resistor
 
 BAD_RECORDS = [
     ("pattern_lowercase.toml", "garbled pattern 'DAbBAD'"),
@@ -150,3 +150,56 @@ def test_magic_complaint_leaves_no_gds(monkeypatch, tmp_path):
     with pytest.raises(LayoutError, match="Unrecognized layer"):
         magic.run(drawing, "broken", tmp_path)
     assert not (tmp_path / "broken.gds").exists()
+
+
+# POLY RESISTOR
+@pytest.fixture
+def strips_data(root):
+    return record.tomllib.loads((root / "designs" / "poly_resistor.toml").read_text())
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"w": 0.5}, "w = 0.5 um is not one of the widths of res_high_po"),
+    ({"ring": "vo"}, "the ring net vo is also an end"),
+    ({"ends": ["vo", "vo"]}, "ends names two different nets"),
+    ({"ends": ["vo", "x"]}, "x is not among the ports"),
+    ({"strips": 0}, "strips must be at least 1"),
+    ({"connect": "bridge"}, "connect is series or parallel, not 'bridge'"),
+    ({"l": 0.1}, "leaves no body to draw"),
+    ({"pitch": 1.0}, "unknown key 'pitch'"),
+    ({"kind": "nmos"}, "nmos of kit sky130 is not a resistor"),
+])
+def test_bad_resistor_record_names_its_fault(strips_data, change, message):
+    with pytest.raises((record.RecordError, pdk.PdkError), match=re.escape(message)):
+        poly_resistor.parse({**strips_data, **change})
+
+
+def test_resistor_record_without_w(strips_data):
+    del strips_data["w"]
+    with pytest.raises(record.RecordError, match="missing w"):
+        poly_resistor.parse(strips_data)
+
+
+def test_resistor_of_nokit(strips_data):
+    with pytest.raises(pdk.PdkError, match="unknown kit 'nokit'"):
+        poly_resistor.parse({**strips_data, "kit": "nokit"})
+
+
+@pytest.mark.parametrize("count, connect, links", [(1, "series", 0), (3, "series", 2), (3, "parallel", 2)])
+def test_strips_dummies_and_links(strips_data, count, connect, links):
+    strips = poly_resistor.parse({**strips_data, "strips": count, "connect": connect})
+    drawing = poly_resistor.draw(strips, pdk.rules(strips.kit))
+    bodies = [r for r in drawing.rects if r[0] == "xhrpoly"]
+    assert len(bodies) == count + 2
+    assert {round(r[4] - r[2], 6) for r in bodies} == {round(14.0 - poly_resistor.EXTRACTED_EXTRA, 6)}
+    # a link or a dummy tie is met1 wider than one strip
+    wide = [r for r in drawing.rects if r[0] == "metal1" and r[3] - r[1] > strips.w + 0.1 and r[4] - r[2] == poly_resistor.HEAD]
+    assert len(wide) == links + 4
+    labels = {label[0] for label in drawing.labels}
+    assert labels == {"vo", "vout", "vss"}
+
+
+def test_strips_netlist_turns_at_alternate_ends(strips_data):
+    strips = poly_resistor.parse({**strips_data, "strips": 3})
+    lines = [line for line in poly_resistor.netlist(strips, "case").splitlines() if line.startswith("XRS_")]
+    assert [line.split()[1:3] for line in lines] == [["vo", "rs_1"], ["rs_2", "rs_1"], ["rs_2", "vout"]]

@@ -3,9 +3,10 @@ import sys
 from pathlib import Path
 
 from . import benches, circuit, magic, netlist, pdk, record
-from .primitives import mos_array
+from .primitives import mos_array, poly_resistor
 
-ARRAYS = ["pair_nmos", "mirror_nmos"]
+ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor"]
+RESISTORS = ["poly_resistor"]
 CIRCUITS = ["ota_rlcmfb", "ota_conventional"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
@@ -15,6 +16,11 @@ def build_cells(root):
         source = f"designs/{name}.toml"
         array = record.load(root / source)
         (root / "cells" / f"{name}.spice").write_text(netlist.array_netlist(array, source))
+        print(f"cells/{name}.spice")
+    for name in RESISTORS:
+        source = f"designs/{name}.toml"
+        strips = poly_resistor.load(root / source)
+        (root / "cells" / f"{name}.spice").write_text(poly_resistor.netlist(strips, source))
         print(f"cells/{name}.spice")
     for name in CIRCUITS:
         source = f"designs/{name}.toml"
@@ -29,6 +35,9 @@ def build_layouts(root):
     for name in ARRAYS:
         array = record.load(root / "designs" / f"{name}.toml")
         drawings[name] = mos_array.draw(array, pdk.rules(array.kit))
+    for name in RESISTORS:
+        strips = poly_resistor.load(root / "designs" / f"{name}.toml")
+        drawings[name] = poly_resistor.draw(strips, pdk.rules(strips.kit))
     out = root / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     for name, drawing in drawings.items():
@@ -50,6 +59,16 @@ def build_benches(root):
     deck = benches.render("mirror.sp.j2", benches.mirror_context(mirror))
     (root / "benches" / "mirror.sp").write_text(deck)
     print("benches/mirror.sp")
+
+    ota = circuit.load(root / "designs" / "ota_rlcmfb.toml")
+    primitives = {
+        "pair": benches.pair_context(record.load(root / "designs" / "pair_nmos.toml"), ota),
+        "poly_resistor": benches.poly_context(poly_resistor.load(root / "designs" / "poly_resistor.toml")),
+        "triode": benches.triode_context(record.load(root / "designs" / "triode_resistor.toml"), ota),
+    }
+    for name, context in primitives.items():
+        (root / "benches" / f"{name}.sp").write_text(benches.render(f"{name}.sp.j2", context))
+        print(f"benches/{name}.sp")
 
     for name, context in ota_decks(root).items():
         (root / "benches" / f"{name}.sp").write_text(benches.render(f"{name}.sp.j2", context))

@@ -1,11 +1,14 @@
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import jinja2
 
-from . import record
+from . import circuit, record
 
 TEMPLATES = Path(__file__).parent / "templates"
+DRAIN_BELOW_VDD = 1.1      # the pair's drains sit about one load Vsg below vdd, as in the OTA
+SWEEP_MV = 50              # differential input sweep of the pair bench, many sigma wide
 TOGETHER = {"gain": "openloop.gain_db", "ugf": "openloop.ugf_mhz", "pm": "loopgain.pm_deg", "slew": "slew.sr_min"}
 
 
@@ -41,6 +44,59 @@ def mirror_context(mirror):
             "iref_ua": f"{diode.id_ua:g}",
         })
     return {"cell": mirror.cell, "ports": mirror.ports, "pairs": pairs}
+
+
+def pair_context(pair, ota):
+    """The pair's two devices by side, with the OTA's tail current."""
+    if len(pair.devices) != 2:
+        raise record.RecordError(f"{pair.cell}: a pair holds two devices, not {len(pair.devices)}")
+    left, right = sorted(pair.devices.values(), key=lambda device: device.name)
+    if left.source != right.source:
+        raise record.RecordError(f"{pair.cell}: {left.name} and {right.name} have no common source")
+    tails = [device for device in ota.devices.values() if device.drain == left.source]
+    if len(tails) != 1 or tails[0].id_ua is None:
+        raise record.RecordError(f"{pair.cell}: {ota.cell} has no single sized tail on {left.source}")
+    return {
+        "cell": pair.cell, "ports": pair.ports, "tail": left.source, "tail_ua": f"{tails[0].id_ua:g}",
+        "left": left.drain, "right": right.drain, "plus": left.gate, "minus": right.gate,
+        "drain_below_vdd": f"{DRAIN_BELOW_VDD:g}", "sweep_mv": f"{SWEEP_MV:g}",
+    }
+
+
+def poly_context(resistor):
+    return {"cell": resistor.cell, "ports": resistor.ports, "first": resistor.ends[0], "last": resistor.ends[1],
+            "ohms": f"{resistor.ohms:.6g}"}
+
+
+def triode_context(triode, ota):
+    """The triode array biased as in the OTA: one load diode sets its source, the replica chain its gate.
+
+    The chain's series switch is taken as closed, and its sink is a bench source at the sink's sized current.
+    """
+    devices = list(triode.devices.values())
+    source, gate = devices[0].source, devices[0].gate
+    if any((device.source, device.gate) != (source, gate) for device in devices):
+        raise record.RecordError(f"{triode.cell}: its devices do not share one source and one gate")
+    sized = ota.devices
+
+    def only(found, what):
+        if len(found) != 1:
+            raise record.RecordError(f"{ota.cell}: not one {what}, but {len(found)}")
+        return found[0]
+
+    loads = only([d for d in sized.values() if d.drain == devices[0].drain and d.gate == source], f"load on {devices[0].drain} with its gate on {source}")
+    replica = only([d for d in sized.values() if d.drain == gate and d.gate == gate], f"diode on {gate}")
+    top = only([d for d in sized.values() if d.drain == replica.source and d.gate == replica.source], f"diode on {replica.source}")
+    sink = only([d for d in sized.values() if d.drain == gate and d.kind == "nmos" and d.gate != gate and d.id_ua], f"sized sink on {gate}")
+    load = circuit.finger_lines(ota, replace(loads, drain=source))
+    chain = circuit.finger_lines(ota, top) + circuit.finger_lines(ota, replica)
+    if top.source != "vdd":
+        chain.append(f"vswitch vdd {top.source} 0")    # the series switch, closed
+    return {
+        "cell": triode.cell, "ota": ota.cell, "ports": triode.ports, "source": source, "gate": gate,
+        "drains": [device.drain for device in sorted(devices, key=lambda device: device.name)],
+        "load": load, "load_ua": f"{loads.id_ua:g}", "chain": chain, "sink": sink.name, "sink_ua": f"{sink.id_ua:g}",
+    }
 
 
 def render(template, context):

@@ -9,7 +9,7 @@ from .pdk import kit_file
 MAGIC_LAYERS = {
     "mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvndc", "mvpdc",
     "mvpsubdiff", "mvpsubdiffcont", "mvnsubdiff", "mvnsubdiffcont", "nwell",
-    "poly", "polycont", "locali", "viali", "metal1", "m2contact", "metal2",
+    "poly", "polycont", "xhrpoly", "xpc", "locali", "viali", "metal1", "m2contact", "metal2",
 }
 
 # Magic goes on after these and still writes a GDS

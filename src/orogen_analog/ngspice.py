@@ -58,6 +58,6 @@ def run(deck, folder, timeout=600, **settings):
     )
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+    if result.returncode != 0 or re.search(r"^\s*Error\b", output, re.M | re.I):
         raise SimulationError(f"ngspice failed in {folder}; see ngspice.log")
     return figures(output)

@@ -16,9 +16,11 @@ KITS = {
         "poly.7": 0.25,           # diffusion beyond gate
         "poly.8": 0.13,           # poly endcap beyond diffusion
         "poly.1b": 0.50,          # gate length inside the thick-oxide marker
+        "poly.9": 0.48,           # poly resistor to diffusion or other poly
 
         # LICON
         "licon.1": 0.17,
+        "licon.1c": 2.00,         # contact length on a precision poly resistor
         "licon.5c": 0.06,         # diffusion enclosure, two opposite sides
         "licon.7": 0.12,          # tap enclosure, one direction
         "licon.8a": 0.08,         # poly enclosure, two opposite sides
