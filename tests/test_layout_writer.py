@@ -203,3 +203,16 @@ def test_strips_netlist_turns_at_alternate_ends(strips_data):
     strips = poly_resistor.parse({**strips_data, "strips": 3})
     lines = [line for line in poly_resistor.netlist(strips, "case").splitlines() if line.startswith("XRS_")]
     assert [line.split()[1:3] for line in lines] == [["vo", "rs_1"], ["rs_2", "rs_1"], ["rs_2", "vout"]]
+
+
+@pytest.mark.parametrize("cell, tracks", [
+    ("pair_nmos", ["a", "t", "b"]),
+    ("triode_resistor", ["a", "c", "b"]),
+    ("mirror_pmos", ["vo", "a", "vdd", "b", "d"]),
+])
+def test_source_track_separates_the_drains(root, cell, tracks):
+    array = record.load(root / "designs" / f"{cell}.toml")
+    rules = pdk.rules(array.kit)
+    strip = rules.snap(rules["licon.1"] + 2 * mos_array.CONTACT_GAP)
+    row = mos_array._row(array, array.rows[0].pattern, array.rows[0].l, strip, rules.snap)
+    assert mos_array._strip_tracks(array, row) == tracks

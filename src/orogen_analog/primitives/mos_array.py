@@ -102,6 +102,18 @@ def _ordered(nets):
     return list(dict.fromkeys(nets))
 
 
+def _strip_tracks(record, row):
+    """Strip nets in track order, with the source tracks between the two halves of the drains.
+
+    Drains of a differential pair (a and b) then never run side by side along the array.
+    """
+    nets = _ordered(net for (_, _, net) in row.strips)
+    sources = {device.source for device in record.devices.values()}
+    drains = [net for net in nets if net not in sources]
+    half = (len(drains) + 1) // 2
+    return drains[:half] + [net for net in nets if net in sources] + drains[half:]
+
+
 def draw(record, rules):
     layers = LAYERS[record.kind]
     dims = _dims(rules)
@@ -117,7 +129,7 @@ def draw(record, rules):
     for row in rows:
         nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy and net == record.ring)]
         gate_nets.append(_ordered(nets))
-    strip_nets = [_ordered(net for (_, _, net) in row.strips) for row in rows]
+    strip_nets = [_strip_tracks(record, row) for row in rows]
 
     tracks = {}        # (region, net) -> y
     for k, net in enumerate(gate_nets[0]):
