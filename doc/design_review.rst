@@ -4,7 +4,7 @@ Design review findings
 We keep one row for each finding of the design review of the architecture, in our words.
 A finding is covered by the test or run named in its row. Until that test exists, the row
 names the entry of ``signoff/pending`` that stands for it. The second table holds the cases
-of the second review of the plan.
+of the second review of the plan, and the third what we found ourselves while building.
 
 .. list-table:: First review
    :header-rows: 1
@@ -23,8 +23,12 @@ of the second review of the plan.
        both sides and has its gate on the off rail. The schematic netlists list the dummies too,
        because LVS keeps a dummy whose diffusion and gate are on different nets (seen on
        ``pair_nmos``, whose dummies sit on t with their gates on vss).
-     - LVS of ``pair_nmos`` and ``mirror_nmos`` in ``signoff run signoff/primitives.toml``;
-       ``tests/test_layout_writer.py`` (dummies at both ends, two sources on one strip refused).
+     - LVS of the four MOS arrays (``pair_nmos``, ``mirror_nmos``, ``mirror_pmos`` with vdd on every
+       shared strip, ``triode_resistor``) in ``signoff run signoff/primitives.toml``;
+       ``tests/test_layout_writer.py`` (dummies at both ends, two sources on one strip refused). The
+       own layout check (``make layout-check``) finds a dummy at both ends of every row of the four
+       arrays by its gate tie to the ring, and the faults ``ring_removed`` and ``dummies_removed`` in
+       ``signoff/primitives.toml`` are caught by it (``doc/primitives.md``).
    * - R2
      - At ss_2v7_cold the triode-gate replica stack needs about 2.96 V, so R rises and the phase
        margin falls to 34 to 44 degrees.
@@ -33,8 +37,11 @@ of the second review of the plan.
        reports the sink's headroom at every corner and fails below 0.1 V.
      - ``sizing.check`` refuses a sink under 0.1 V at any corner (``tests/test_sizing.py``, a case
        just past the limit); the sized design keeps 0.27 V at ss_2v7_cold. MR1 and MR2 on c and
-       MC2 on c' (net cr) are held by ``tests/test_ota_netlist.py``. The pm row on the schematic in
-       ``signoff run signoff/ota.toml``; after extraction it stays pending as ``ota:spec:pm``.
+       MC2 on c' (net cr) are held by ``tests/test_ota_netlist.py``. ``triode_resistor`` draws MR1
+       and MR2 in one n-well with an n+ ring on c; the triode bench biases it from the replica chain
+       and reads 853 to 1169 kohm after extraction over the 12 corners, against 842 to 1149 kohm by
+       hand (``doc/primitives.md``). The pm row on the schematic in ``signoff run signoff/ota.toml``;
+       after extraction it stays pending as ``ota:spec:pm``.
    * - R3
      - Channel-length modulation at 3.6 V pushes iq to 13.7 uA with the planned reference and
        replica currents.
@@ -113,8 +120,9 @@ of the second review of the plan.
      - The pair is W = 20 um per side, because a W = 40 um pair cost about 7 degrees of phase margin
        in an exploratory deck at tt (not kept); the loads are 10/2 um for area against mismatch.
      - The stretch row offset_sigma reads 2.91 mV at tt over 40 samples in
-       ``signoff run signoff/ota.toml``; the pair's own row stays pending as
-       ``plan:row:primitives:pair_offset_sigma``.
+       ``signoff run signoff/ota.toml``. The pair alone reads 2.68 mV over 40 samples at tt after
+       extraction (stretch row pair_offset_sigma in ``signoff run signoff/primitives.toml`` at
+       7a09d00).
 
 .. list-table:: Second review
    :header-rows: 1
@@ -149,3 +157,27 @@ of the second review of the plan.
        ff_3v6_cold, at most 12 uA), met on the schematic at 11.76 uA after MB and MT went to
        W = 20 and 400 um at L = 8 um and the loads to L = 2 um (four runs in
        ``doc/ota_rlcmfb.md``); pending as ``ota:spec:iq_mismatch`` until the layout exists.
+
+.. list-table:: Found in our own work
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In ``triode_resistor`` the met2 tracks of a and b ran side by side over the array's full
+       width, 12.1 fF from a to b after extraction (``signoff run signoff/primitives.toml`` at
+       3c88196). For a differential signal that counts about twice, against some 45 fF of device
+       capacitance at a.
+     - serious for the OTA layout
+     - The array writer puts the source track between the two halves of the drains, which gives
+       4.2 fF in the triode array, 1.9 fF in the pair and 0.4 fF in ``mirror_pmos`` (run at
+       7a09d00). The
+       in-array wiring on a is still about 40 fF over the three arrays, so the OTA layout counts it
+       when Rs is sized.
+     - ``tests/test_layout_writer.py`` (track order of the pair, triode and PMOS arrays); the
+       extracted netlists of ``signoff run signoff/primitives.toml``. The effect on the OTA stays
+       pending with its rows after extraction (``ota:spec:pm``).

@@ -7,10 +7,12 @@ layout shape itself in Magic Tcl, and renders ngspice benches from Jinja2 templa
 product is a class-AB buffer OTA with resistive local common-mode feedback, built from a set of
 matched primitives, and a level shifter that drives its power-down.
 
-Today the primitives `pair_nmos` (input pair, ABBA over BAAB) and `mirror_nmos` (MB/MT at 1:20
-and M5/M6 at 1:1) are drawn, extracted and measured. The OTAs `ota_rlcmfb` and
-`ota_conventional` are sized and simulated as schematics over every corner (`doc/ota_rlcmfb.md`),
-and their layouts are next. Everything not built yet is listed in `signoff/pending`.
+Today the five primitives are drawn, extracted and measured, and sign off with `SIGNOFF PASS`
+(`doc/primitives.md`): `pair_nmos` (input pair, ABBA over BAAB), `mirror_nmos` (MB/MT at 1:20 and
+M5/M6 at 1:1), `mirror_pmos` (M3, M4, M3P, M4P), `triode_resistor` (MR1, MR2 in their own n-well)
+and `poly_resistor` (Rs). The OTAs `ota_rlcmfb` and `ota_conventional` are sized and simulated as
+schematics over every corner (`doc/ota_rlcmfb.md`), and their layouts are next. Everything not
+built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,8 +20,11 @@ On a fresh machine, from the project's root:
 
 ```
 make            # builds every netlist, layout and deck, then signs off the primitives
-make test       # pytest, then signoff run on every configuration under signoff/
+make test       # pytest, the own layout check, then signoff run on every configuration under signoff/
 ```
+
+`make layout-check` builds the layouts and runs the own guard-ring and dummy check,
+`checks/layout_check.py`, on every MOS array.
 
 The sizing records of the OTAs and the device tables under them are committed. They are written
 again, when a sizing choice changes, by
@@ -42,8 +47,8 @@ failed stands in `signoff/pending`.
 | ngspice | benches and the tests' hand checks |
 | Magic | runs the layout scripts and writes GDS, with the kit's `sky130A.magicrc` |
 | Netgen | LVS, run by signoff |
-| KLayout | DRC deck, run by signoff |
-| Python 3.11 | the library, with Jinja2 and pytest from PyPI |
+| KLayout | DRC deck, run by signoff; its Python module (`klayout` from PyPI) runs the own layout check |
+| Python 3.11 | the library, with Jinja2, klayout and pytest from PyPI |
 
 The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in `.venv`.
 
@@ -56,8 +61,10 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |
+| `checks/` | the own layout check |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/ota_rlcmfb.md` | the OTA's sizing and its schematic figures over the corners |
+| `doc/primitives.md` | the primitives, their benches and figures after extraction, and the own layout check |
 | `build/` | GDS and sign-off runs, never committed |
 
 ## CI time
