@@ -110,6 +110,15 @@ def test_dummy_ties_removed_fails(root, check, copies, capsys, tmp_path, cell):
 
 
 @pytest.mark.parametrize("cell", PRIMITIVES)
+def test_dummy_fingers_removed_fails(root, check, copies, capsys, tmp_path, cell):
+    copy = tmp_path / f"{cell}.gds"
+    copies.without_dummy_fingers(built(root, cell), copy)
+    status, output = run(check, capsys, copy)
+    assert status == 1
+    assert re.search(f"{cell}: row at y = \\S+ ends in a gate at {POSITION} that is not a dummy tied to the ring", output)
+
+
+@pytest.mark.parametrize("cell", PRIMITIVES)
 def test_ring_gap_fails(root, check, copies, capsys, tmp_path, cell):
     tap, kind = PRIMITIVES[cell]
     copy = tmp_path / f"{cell}.gds"

@@ -84,18 +84,23 @@ def triode_context(triode, ota):
             raise record.RecordError(f"{ota.cell}: not one {what}, but {len(found)}")
         return found[0]
 
-    loads = only([d for d in sized.values() if d.drain == devices[0].drain and d.gate == source], f"load on {devices[0].drain} with its gate on {source}")
+    # LOAD, REPLICA DIODES AND SINK
+    drain = devices[0].drain
+    load = only([d for d in sized.values() if d.drain == drain and d.gate == source], f"load on {drain} with its gate on {source}")
     replica = only([d for d in sized.values() if d.drain == gate and d.gate == gate], f"diode on {gate}")
-    top = only([d for d in sized.values() if d.drain == replica.source and d.gate == replica.source], f"diode on {replica.source}")
-    sink = only([d for d in sized.values() if d.drain == gate and d.kind == "nmos" and d.gate != gate and d.id_ua], f"sized sink on {gate}")
-    load = circuit.finger_lines(ota, replace(loads, drain=source))
-    chain = circuit.finger_lines(ota, top) + circuit.finger_lines(ota, replica)
-    if top.source != "vdd":
-        chain.append(f"vswitch vdd {top.source} 0")    # the series switch, closed
+    top = replica.source
+    upper = only([d for d in sized.values() if d.drain == top and d.gate == top], f"diode on {top}")
+    sinks = [d for d in sized.values() if d.drain == gate and d.kind == "nmos" and d.gate != gate and d.id_ua]
+    sink = only(sinks, f"sized sink on {gate}")
+
+    chain = circuit.finger_lines(ota, upper) + circuit.finger_lines(ota, replica)
+    if upper.source != "vdd":
+        chain.append(f"vswitch vdd {upper.source} 0")    # the series switch, closed
     return {
         "cell": triode.cell, "ota": ota.cell, "ports": triode.ports, "source": source, "gate": gate,
         "drains": [device.drain for device in sorted(devices, key=lambda device: device.name)],
-        "load": load, "load_ua": f"{loads.id_ua:g}", "chain": chain, "sink": sink.name, "sink_ua": f"{sink.id_ua:g}",
+        "load": circuit.finger_lines(ota, replace(load, drain=source)), "load_ua": f"{load.id_ua:g}",
+        "chain": chain, "sink": sink.name, "sink_ua": f"{sink.id_ua:g}",
     }
 
 

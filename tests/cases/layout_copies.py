@@ -3,6 +3,8 @@ import sys
 import klayout.db as db
 
 TAP = (65, 44)
+DIFF = (65, 20)
+POLY = (66, 20)
 LI1 = (67, 20)
 MET1 = (68, 20)
 IMPLANTS = [(93, 44), (94, 20)]     # nsdm, psdm
@@ -51,6 +53,20 @@ def without_dummy_ties(source, target):
     inside = db.Region(hole)
     band = inside - inside.sized(-round(TIE_BAND / layout.dbu))
     _replace(layout, LI1, _region(layout, LI1) - band)
+    layout.write(str(target))
+
+
+def without_dummy_fingers(source, target):
+    # The poly of the first and last gate of every diffusion island goes, so each row ends in bare diffusion.
+    layout = _open(source)
+    poly, diff = _region(layout, POLY), _region(layout, DIFF)
+    gates = poly & diff
+    ends = db.Region()
+    for island in diff.merged().each():
+        row = sorted(gates.interacting(db.Region(island)).each(), key=lambda gate: gate.bbox().center().x)
+        ends.insert(row[0])
+        ends.insert(row[-1])
+    _replace(layout, POLY, poly.merged() - poly.merged().interacting(ends))
     layout.write(str(target))
 
 
@@ -111,6 +127,7 @@ def without_cells(target):
 FAULTS = {
     "no_ring": without_ring,
     "no_dummy_ties": without_dummy_ties,
+    "no_dummy_fingers": without_dummy_fingers,
     "ring_gap": with_ring_gap,
     "ring_implant_swapped": with_ring_implant_swapped,
 }

@@ -69,7 +69,8 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 ## CI time
 
-`.ci/run` took 8 min 28 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
-clean clone of commit bb068cd with `CI=true`, an empty HOME and the shared folder beside it. Of
-that, pytest took 87 s and the OTA's benches over 12 corners and 160 mismatch samples 323 s. The
-budget is 60 minutes on two cores, and the run is timed again whenever benches or cells are added.
+`.ci/run` took 9 min 23 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
+clean clone of commit ccc2066 with `CI=true`, an empty HOME and the shared folder beside it. Of
+that, pytest took 123 s and the OTA's benches over 12 corners and 160 mismatch samples 307 s. The
+primitives' sign-off with its three layout faults took under a minute. The budget is 60 minutes on
+two cores, and the run is timed again whenever benches or cells are added.

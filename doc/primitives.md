@@ -89,8 +89,9 @@ apply to `poly_resistor`, which has no gate.
 | spacing_cut | poly.8 cut from 0.13 um to 0.10 um in `pdk.py` | the kit's DRC (Magic: 56 poly.8 errors in `mirror_nmos`, among others) |
 
 `tests/test_layout_check.py` runs the check on each MOS array and on copies of them with the ring
-removed, the dummy ties cut, a slot across one side of the ring and the ring's implant swapped, each
-of which must fail with its message, and on a missing and a garbled GDS.
+removed, the dummy fingers removed, the dummy ties cut, a slot across one side of the ring and the
+ring's implant swapped, each of which must fail with its message, and on a missing and a garbled GDS.
+Two of the arrays, placed as subcells of one top cell with one turned by 90 degrees, pass as well.
 
 ## Open points for the OTA layout
 
