@@ -216,3 +216,11 @@ def test_source_track_separates_the_drains(root, cell, tracks):
     strip = rules.snap(rules["licon.1"] + 2 * mos_array.CONTACT_GAP)
     row = mos_array._row(array, array.rows[0].pattern, array.rows[0].l, strip, rules.snap)
     assert mos_array._strip_tracks(array, row) == tracks
+
+
+def test_resistor_margin_under_its_rule_is_refused(strips_data):
+    strips = poly_resistor.parse(strips_data)
+    rules = pdk.rules(strips.kit)
+    rules.values["poly.9"] = 2.0
+    with pytest.raises(LayoutError, match="under rule poly.9"):
+        poly_resistor.draw(strips, rules)

@@ -20,6 +20,13 @@ class LayoutError(ValueError):
     pass
 
 
+def check_margins(rules, margins):
+    """Refuse any drawn (value, rule) margin that is under its rule, before anything is drawn."""
+    for value, rule in margins:
+        if value < rules[rule]:
+            raise LayoutError(f"drawn margin {value:g} um is under rule {rule} ({rules[rule]:g} um)")
+
+
 class Drawing:
     def __init__(self, rules):
         self.rules = rules

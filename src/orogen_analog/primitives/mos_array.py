@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from ..magic import Drawing, LayoutError
+from ..magic import Drawing, LayoutError, check_margins
 from ..record import DUMMY
 from .guard_ring import draw_ring
 
@@ -41,9 +41,7 @@ def _dims(rules):
         (GATE_EXT + (BAR - contact) / 2, "licon.14"), ((BAR - contact) / 2, "licon.8a"),
         (RING_CLEAR, "difftap.15b"), (contact + 2 * CONTACT_GAP, "poly.2"), (contact + 2 * CONTACT_GAP, "poly.7"), (TRACK_PITCH - rules["via.1a"] - 2 * rules["via.5a"], "met2.2"),
     ]
-    for value, rule in checks:
-        if value < rules[rule]:
-            raise LayoutError(f"drawn margin {value:g} um is under rule {rule} ({rules[rule]:g} um)")
+    check_margins(rules, checks)
     return Dims(
         contact=contact,
         strip=rules.snap(contact + 2 * CONTACT_GAP),

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .. import pdk
-from ..magic import Drawing, LayoutError
+from ..magic import Drawing, check_margins
 from ..record import RecordError, need, positive, read_toml
 from .guard_ring import draw_ring
 
@@ -110,10 +110,8 @@ def _strip_ends(record):
 
 
 def draw(record, rules):
-    checks = [(HEAD - 2 * rules["li.5"], "licon.1c"), (STRIP_GAP, "poly.2"), (RING_CLEAR, "poly.9"), (HEAD_INSET, "met1.5")]
-    for value, rule in checks:
-        if value < rules[rule]:
-            raise LayoutError(f"drawn margin {value:g} um is under rule {rule} ({rules[rule]:g} um)")
+    check_margins(rules, [(HEAD - 2 * rules["li.5"], "licon.1c"), (STRIP_GAP, "poly.2"), (RING_CLEAR, "poly.9"),
+                          (HEAD_INSET, "met1.5")])
     drawing = Drawing(rules)
     w = record.w
     body = rules.snap(record.l - EXTRACTED_EXTRA)
