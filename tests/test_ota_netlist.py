@@ -76,3 +76,13 @@ def test_together_thresholds_come_from_the_locked_rows(root, tmp_path):
     broken.write_text((root / "signoff" / "ota.limits.toml").read_text().replace('figure = "slew.sr_min"', 'figure = "slew.sr_max"'))
     with pytest.raises(record.RecordError, match="row slew"):
         benches.together_limits(broken)
+
+
+def test_missing_or_garbled_limits_file_fails(tmp_path):
+    from orogen_analog import benches, record
+    with pytest.raises(record.RecordError, match="no limits file"):
+        benches.together_limits(tmp_path / "absent.limits.toml")
+    garbled = tmp_path / "garbled.limits.toml"
+    garbled.write_text("[[spec]\nname = gain\n")
+    with pytest.raises(record.RecordError, match="not TOML"):
+        benches.together_limits(garbled)

@@ -1,4 +1,3 @@
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -120,7 +119,7 @@ def ota_context(ota, reference=None, limits=None):
 
 def together_limits(path):
     """The bounds of the rows that a mismatch sample must meet together, from the locked limits file."""
-    data = tomllib.loads(Path(path).read_text())
+    data = record.read_toml(path, "limits file")
     rows = {spec["name"]: spec for spec in data.get("spec", [])}
     bounds = {}
     for name, figure in TOGETHER.items():
