@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor
 
-.PHONY: all install build main test layouts layout-check slew-test lock clean
+.PHONY: all install build main test cells layouts layout-check slew-test lock clean
 
 all: main
 
@@ -27,7 +27,10 @@ test: build
 	$(MAKE) layout-check
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-# layouts from this folder's own sources (fault spacing_cut)
+# netlists and layouts from this folder's own sources (faults spacing_cut, kenh_low and rs_short)
+cells: install
+	PYTHONPATH=src $(PYTHON) -m orogen_analog cells
+
 layouts: install
 	PYTHONPATH=src $(PYTHON) -m orogen_analog layouts
 

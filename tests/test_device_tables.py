@@ -23,8 +23,8 @@ def test_every_combination_has_its_rows(saturation, triode):
                     assert vgs == sweep.TRIODE_VGS
                     for vds in sweep.VDS:
                         currents = [row["id_ua"] for row in saturation.groups[(device, process, temp, w, l, vds)]]
-                        # fingers of 1 um and less cannot reach the top currents at every corner with vgs <= 3.3 V
-                        least = 8 if w <= 1 else len(sweep.CURRENTS_UA)
+                        # fingers of 2 um and less cannot reach the top currents at every corner with vgs <= 3.3 V
+                        least = 8 if w <= 2 else len(sweep.CURRENTS_UA)
                         assert len(currents) >= least
                         assert currents == sweep.CURRENTS_UA[:len(currents)]
 

@@ -11,7 +11,7 @@ from orogen_analog.primitives import mos_array, poly_resistor
 BAD_RECORDS = [
     ("pattern_lowercase.toml", "garbled pattern 'DAbBAD'"),
     ("pattern_no_dummies.toml", "garbled pattern 'ABBA'"),
-    ("pattern_inner_dummy.toml", "garbled pattern 'DABDBAD'"),
+    ("pattern_double_dummy.toml", "garbled pattern 'DABDDBAD'"),
     ("pattern_three_rows.toml", "one or two rows, not 3"),
     ("pattern_unknown_device.toml", "names device C"),
     ("unknown_net.toml", "unknown net 'x'"),
@@ -64,6 +64,21 @@ def test_shared_strip_with_two_sources(root):
     array = record.parse(data)
     with pytest.raises(LayoutError, match="puts t and vss on one strip"):
         mos_array.draw(array, pdk.rules(array.kit))
+
+
+def test_inner_dummy_between_one_net_is_refused(cases):
+    array = record.load(cases / "pattern_inner_dummy.toml")
+    with pytest.raises(LayoutError, match="inner dummy between two strips of t"):
+        mos_array.draw(array, pdk.rules(array.kit))
+
+
+def test_inner_dummy_between_two_nets(root):
+    array = record.load(root / "designs" / "bias_nmos.toml")
+    drawing = mos_array.draw(array, pdk.rules(array.kit))
+    # row 1 is SNB, the inner dummy and SIB: the dummy's gate reaches the ring by a track of its own
+    assert len([r for r in drawing.rects if r[0] == "mvnmos"]) == 6 + 2 + 4 + 3
+    netlist = cli.netlist.array_netlist(array, "designs/bias_nmos.toml")
+    assert "XMD1_2 vss vss nb vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8" in netlist
 
 
 def test_pair_has_dummies_at_both_ends(root):
@@ -207,7 +222,6 @@ def test_strips_netlist_turns_at_alternate_ends(strips_data):
 
 @pytest.mark.parametrize("cell, tracks", [
     ("pair_nmos", ["a", "t", "b"]),
-    ("triode_resistor", ["a", "c", "b"]),
     ("mirror_pmos", ["vo", "a", "vdd", "b", "d"]),
 ])
 def test_source_track_separates_the_drains(root, cell, tracks):
@@ -216,6 +230,15 @@ def test_source_track_separates_the_drains(root, cell, tracks):
     strip = rules.snap(rules["licon.1"] + 2 * mos_array.CONTACT_GAP)
     row = mos_array._row(array, array.rows[0].pattern, array.rows[0].l, strip, rules.snap)
     assert mos_array._strip_tracks(array, row) == tracks
+
+
+def test_triode_rows_keep_c_between_a_and_b(root):
+    # MR1 and MR2 sit in rows of their own, and the tracks of c run between their drains
+    array = record.load(root / "designs" / "triode_resistor.toml")
+    drawing = mos_array.draw(array, pdk.rules(array.kit))
+    order = [net for _, net in sorted((y, net) for net, tracks in drawing.tracks.items()
+                                      for (y, _, _) in tracks if net in ("a", "b", "c"))]
+    assert order == ["a", "c", "c", "b"]
 
 
 def test_resistor_margin_under_its_rule_is_refused(strips_data):

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from orogen_analog import circuit
+from orogen_analog.blocks import placer
 
 CELLS = ["ota_rlcmfb", "ota_conventional"]
 
@@ -10,7 +11,10 @@ CELLS = ["ota_rlcmfb", "ota_conventional"]
 @pytest.mark.parametrize("name", CELLS)
 def test_committed_netlist_is_written_from_its_record(root, name):
     ota = circuit.load(root / "designs" / f"{name}.toml")
-    assert (root / "cells" / f"{name}.spice").read_text() == circuit.netlist(ota, f"designs/{name}.toml")
+    floorplan = f"designs/{name}_floorplan.toml"
+    dummies = placer.dummy_lines(placer.load(root / floorplan, root))
+    expected = circuit.netlist(ota, f"designs/{name}.toml", dummies, floorplan)
+    assert (root / "cells" / f"{name}.spice").read_text() == expected
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -3,11 +3,14 @@ import sys
 from pathlib import Path
 
 from . import benches, circuit, magic, netlist, pdk, record
+from .blocks import placer
 from .primitives import mos_array, poly_resistor
 
-ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor"]
+ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor",
+          "bias_nmos", "replica_pmos", "supply_pmos", "mirror_pmos_diode"]
 RESISTORS = ["poly_resistor"]
 CIRCUITS = ["ota_rlcmfb", "ota_conventional"]
+BLOCKS = ["ota_rlcmfb", "ota_conventional"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
 
@@ -25,7 +28,9 @@ def build_cells(root):
     for name in CIRCUITS:
         source = f"designs/{name}.toml"
         ota = circuit.load(root / source)
-        (root / "cells" / f"{name}.spice").write_text(circuit.netlist(ota, source))
+        floorplan = f"designs/{name}_floorplan.toml"
+        dummies = placer.dummy_lines(placer.load(root / floorplan, root))
+        (root / "cells" / f"{name}.spice").write_text(circuit.netlist(ota, source, dummies, floorplan))
         print(f"cells/{name}.spice")
 
 
@@ -39,6 +44,9 @@ def build_layouts(root):
         strips = poly_resistor.load(root / "designs" / f"{name}.toml")
         drawings[name] = poly_resistor.draw(strips, pdk.rules(strips.kit))
     out = root / "build" / "gds"
+    for name in BLOCKS:
+        plan = placer.load(root / "designs" / f"{name}_floorplan.toml", root)
+        drawings[name] = placer.place(plan, out).drawing
     out.mkdir(parents=True, exist_ok=True)
     for name, drawing in drawings.items():
         print(magic.run(drawing, name, out).relative_to(root))

@@ -10,6 +10,7 @@ MAGIC_LAYERS = {
     "mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvndc", "mvpdc",
     "mvpsubdiff", "mvpsubdiffcont", "mvnsubdiff", "mvnsubdiffcont", "nwell",
     "poly", "polycont", "xhrpoly", "xpc", "locali", "viali", "metal1", "m2contact", "metal2",
+    "m3contact", "metal3",
 }
 
 # Magic goes on after these and still writes a GDS
@@ -32,6 +33,7 @@ class Drawing:
         self.rules = rules
         self.rects = []
         self.labels = []
+        self.instances = []     # (cell, gds path, x, y) of each subcell
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in MAGIC_LAYERS:
@@ -47,6 +49,9 @@ class Drawing:
             raise LayoutError(f"label {text} is on layer {layer!r}, which the writer does not paint")
         self.labels.append((text, layer, *sorted((x0, x1)), *sorted((y0, y1))))
 
+    def place(self, cell, gds_path, x, y):
+        self.instances.append((cell, Path(gds_path), x, y))
+
     def bbox(self):
         xs = [r[1] for r in self.rects] + [r[3] for r in self.rects]
         ys = [r[2] for r in self.rects] + [r[4] for r in self.rects]
@@ -57,7 +62,13 @@ class Drawing:
         return f"box {snap(x0)}um {snap(y0)}um {snap(x1)}um {snap(y1)}um"
 
     def tcl(self, cell, gds_path):
-        lines = ["drc off", "snap internal", f"cellname rename (UNNAMED) {cell}", f"load {cell}"]
+        lines = ["drc off", "snap internal"]
+        for name in dict.fromkeys(instance[0] for instance in self.instances):
+            gds = next(path for (other, path, _, _) in self.instances if other == name)
+            lines.append(f"gds read {gds.resolve()}")
+        lines += [f"cellname rename (UNNAMED) {cell}", f"load {cell}"]
+        for name, _, x, y in self.instances:
+            lines += [self._box(x, y, x, y), f"getcell {name} child 0 0"]
         for layer, x0, y0, x1, y1 in self.rects:
             lines += [self._box(x0, y0, x1, y1), f"paint {layer}"]
         for index, (text, layer, x0, x1, y0, y1) in enumerate(self.labels, start=1):

@@ -18,6 +18,7 @@ class Row:
     pattern: str
     l: float
     finger_w: float
+    align: str = "centre"
 
 
 @dataclass(frozen=True)
@@ -46,6 +47,7 @@ class ArrayRecord:
     bulk: str
     rows: tuple
     devices: dict
+    exits: dict
 
     @property
     def model(self):
@@ -109,7 +111,7 @@ def parse(data, where="record"):
 
     table = need(data, "devices", dict, where)
     for row in rows:
-        for code in row.pattern[1:-1]:
+        for code in row.pattern[1:-1].replace(DUMMY, ""):
             if code not in table:
                 raise RecordError(f"{where}: pattern {row.pattern!r} names device {code}, which is not in the record")
     devices = {}
@@ -147,7 +149,21 @@ def parse(data, where="record"):
             raise RecordError(
                 f"{here} ({device.name}) needs {per_finger:g} um a finger, narrower than its row of {device.finger_w:g} um")
         devices[code] = device
-    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, rows, devices)
+    exits = _exits(data, ports, ring, where)
+    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, rows, devices, exits)
+
+
+def _exits(data, ports, ring, where):
+    """Side of the array where each port's tracks end; a port not listed reaches both sides."""
+    exits = data.get("exits", {})
+    if not isinstance(exits, dict):
+        raise RecordError(f"{where}: exits must be a table of port = side")
+    for port, side in exits.items():
+        if port not in ports or port == ring:
+            raise RecordError(f"{where}: exit given for {port!r}, which is not a port off the ring")
+        if side not in ("left", "right"):
+            raise RecordError(f"{where}: exit of {port} is {side!r}, not left or right")
+    return {port: exits.get(port, "both") for port in ports}
 
 
 def _rows(data, rules, where):
@@ -166,14 +182,15 @@ def _rows(data, rules, where):
     rows = []
     for index, table in enumerate(tables):
         here = f"{where}: row {index}"
-        unknown = set(table) - {"pattern", "l", "finger_w"}
+        unknown = set(table) - {"pattern", "l", "finger_w", "align"}
         if unknown:
-            raise RecordError(f"{here}: unknown key {sorted(unknown)[0]!r}; a row has pattern, l and finger_w")
+            raise RecordError(f"{here}: unknown key {sorted(unknown)[0]!r}; a row has pattern, l, finger_w and align")
         if "pattern" not in table:
             raise RecordError(f"{here}: missing pattern")
         pattern = table["pattern"]
-        if not isinstance(pattern, str) or not re.fullmatch(r"D[A-Z]+D", pattern) or DUMMY in pattern[1:-1]:
-            raise RecordError(f"{where}: garbled pattern {pattern!r}; a row is D, device letters, D")
+        if not isinstance(pattern, str) or not re.fullmatch(r"D[A-Z]+D", pattern) or DUMMY * 2 in pattern:
+            raise RecordError(
+                f"{where}: garbled pattern {pattern!r}; a row is D, device letters with single inner dummies, D")
         values = {}
         for key in ("l", "finger_w"):
             if key in table:
@@ -187,7 +204,10 @@ def _rows(data, rules, where):
             raise RecordError(f"{here} ({pattern}): l = {values['l']} um is shorter than rule poly.1b")
         if values["finger_w"] < rules["difftap.14"]:
             raise RecordError(f"{here} ({pattern}): finger_w = {values['finger_w']} um is narrower than rule difftap.14")
-        rows.append(Row(pattern, values["l"], values["finger_w"]))
+        align = table.get("align", "centre")
+        if align not in ("left", "centre", "right"):
+            raise RecordError(f"{here} ({pattern}): align is left, centre or right, not {align!r}")
+        rows.append(Row(pattern, values["l"], values["finger_w"], align))
     return tuple(rows)
 
 

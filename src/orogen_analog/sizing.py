@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
@@ -14,7 +15,9 @@ KENH_BAND = (14.0, 30.0)    # design review R10
 IQ_MARGIN_UA = 0.5          # design review R3
 HEADROOM_V = 0.1            # replica chain sink, design review R2
 TRIODE_L = 8.0
-TRIODE_PAIRS = ((2.0, 2.0), (2.0, 4.0), (4.0, 4.0), (4.0, 6.0), (4.0, 8.0))   # W of MR and MC2, fingers of 1 um
+TRIODE_PAIRS = ((4.0, 4.0), (4.0, 6.0), (4.0, 8.0), (4.0, 12.0))    # W of MR and MC2
+TRIODE_FINGER = 2.0         # MR: one unit each, so the triode array is no wider than mirror_pmos
+REPLICA_FINGER = 1.0        # MC2
 RS_W = 0.69
 LOAD = (10.0, 2.0, 5.0)     # W, L and finger of M3, M4, M3P and M4P
 BIAS = (20.0, 8.0, 10.0)    # W, L and finger of MB, MN and the NMOS switches; MT is 20 of MB
@@ -259,6 +262,18 @@ def check(analysis, iq_max):
             raise SizingError(f"iq {figures['iq_ua']:.2f} uA at {name} leaves less than {IQ_MARGIN_UA} uA to the iq row")
 
 
+def kenh_low_gain(ota, all_corners, devices, length=1.0):
+    """Hand gain at each corner with MR1 and MR2 shortened to length and MC2 as sized (fault kenh_low).
+
+    The tables hold a 0.5 um finger at L = 1 um, and the channel conductance scales with W.
+    """
+    shortened = dict(ota.devices)
+    for name in ("MR1", "MR2"):
+        shortened[name] = dataclasses.replace(ota.devices[name], l=length, finger_w=0.5)
+    ota = dataclasses.replace(ota, devices=shortened)
+    return {corner.name: analyse(ota, corner, devices)[0]["gain_db"] for corner in all_corners}
+
+
 # DESIGN
 def _mos(name, kind, drain, gate, source, bulk, w, l, finger_w, id_ua=None):
     entry = {"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "bulk": bulk,
@@ -292,13 +307,12 @@ def core_devices(diode_loads):
 def rlcmfb_design(triode, rs_l):
     chain_ua = IREF_UA
     triode_w, replica_triode_w = triode
-    triode_finger = 1.0
     replica_w = LOAD[0] * chain_ua / BRANCH_UA       # MC1 at the current density of M3, so c' follows c
     devices = core_devices(diode_loads=False) + [
-        _mos("MR1", "pmos", "a", "vbr", "c", "c", triode_w, TRIODE_L, triode_finger),
-        _mos("MR2", "pmos", "b", "vbr", "c", "c", triode_w, TRIODE_L, triode_finger),
+        _mos("MR1", "pmos", "a", "vbr", "c", "c", triode_w, TRIODE_L, TRIODE_FINGER),
+        _mos("MR2", "pmos", "b", "vbr", "c", "c", triode_w, TRIODE_L, TRIODE_FINGER),
         _mos("MC1", "pmos", "cr", "cr", "sr", "vdd", replica_w, LOAD[1], replica_w / 2, chain_ua),
-        _mos("MC2", "pmos", "vbr", "vbr", "cr", "cr", replica_triode_w, TRIODE_L, triode_finger, chain_ua),
+        _mos("MC2", "pmos", "vbr", "vbr", "cr", "cr", replica_triode_w, TRIODE_L, REPLICA_FINGER, chain_ua),
         _mos("MN", "nmos", "vbr", "nb", "vss", "vss", *BIAS, chain_ua),
 
         # POWER-DOWN SWITCHES

@@ -1,5 +1,5 @@
 # Input pair M1/M2 of ota_rlcmfb, common-centroid ABBA over BAAB.
-# Hand-written until sizing.py writes it.
+# An inner dummy between two strips of t, which the array writer refuses.
 cell = "pair_nmos"
 kit = "sky130"
 kind = "nmos"

@@ -59,7 +59,7 @@ def _dims(rules):
 class Row:
     fingers: list = field(default_factory=list)     # (x0, x1)
     strips: list = field(default_factory=list)      # (x0, x1, net)
-    gates: list = field(default_factory=list)       # (x_centre, x0, x1, net, dummy)
+    gates: list = field(default_factory=list)       # (x_centre, x0, x1, net, None or "end" or "inner")
 
 
 def _row(record, pattern, length, strip_w, snap):
@@ -69,18 +69,22 @@ def _row(record, pattern, length, strip_w, snap):
     origin = snap(-(count * pitch + strip_w) / 2)
     row = Row()
     nets = [None] * (count + 1)
+    inner = []
     k = 0
-    for code in pattern:
+    for index, code in enumerate(pattern):
         first = origin + k * pitch + strip_w
         if code == DUMMY:
+            end = index in (0, len(pattern) - 1)
             row.fingers.append((first, first + length))
-            row.gates.append((first + length / 2, first, first + length, record.off, True))
+            row.gates.append((first + length / 2, first, first + length, record.off, "end" if end else "inner"))
+            if not end:
+                inner.append(k)
             k += 1
             continue
         device = record.devices[code]
         second = first + pitch
         row.fingers += [(first, first + length), (second, second + length)]
-        row.gates.append(((first + length + second) / 2, first, second + length, device.gate, False))
+        row.gates.append(((first + length + second) / 2, first, second + length, device.gate, None))
         for position, net in ((k, device.source), (k + 1, device.drain), (k + 2, device.source)):
             if nets[position] not in (None, net):
                 raise LayoutError(
@@ -88,12 +92,31 @@ def _row(record, pattern, length, strip_w, snap):
             nets[position] = net
         k += 2
 
-    # the outer strip of each dummy takes the net of the strip that it shares
+    # an inner dummy only parts two strips of different nets
+    for k in inner:
+        if nets[k] == nets[k + 1]:
+            raise LayoutError(
+                f"{record.cell}: pattern {pattern!r} has an inner dummy between two strips of {nets[k]}")
+
+    # the outer strip of each end dummy takes the net of the strip that it shares
     nets[0], nets[-1] = nets[1], nets[-2]
     for k, net in enumerate(nets):
         x0 = origin + k * pitch
         row.strips.append((x0, x0 + strip_w, net))
     return row
+
+
+def _align(rows, aligns):
+    """Move a row that is aligned left or right to that end of the longest row."""
+    left = min(row.strips[0][0] for row in rows)
+    right = max(row.strips[-1][1] for row in rows)
+    for row, align in zip(rows, aligns):
+        if align == "centre":
+            continue
+        shift = left - row.strips[0][0] if align == "left" else right - row.strips[-1][1]
+        row.fingers = [(x0 + shift, x1 + shift) for x0, x1 in row.fingers]
+        row.strips = [(x0 + shift, x1 + shift, net) for x0, x1, net in row.strips]
+        row.gates = [(xc + shift, x0 + shift, x1 + shift, net, dummy) for xc, x0, x1, net, dummy in row.gates]
 
 
 def _ordered(nets):
@@ -118,6 +141,7 @@ def draw(record, rules):
     contact, strip_w, pad, via = dims.contact, dims.strip, dims.pad, dims.via
     widths = [row.finger_w for row in record.rows]
     rows = [_row(record, row.pattern, row.l, strip_w, rules.snap) for row in record.rows]
+    _align(rows, [row.align for row in record.rows])
 
     # TRACK REGIONS
     # Row 0 has its gates below and its strips above, and row 1 is its mirror image above it.
@@ -125,7 +149,7 @@ def draw(record, rules):
     # The rows may differ in finger width, so each row's tracks are counted from its own diffusion.
     gate_nets = []
     for row in rows:
-        nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy and net == record.ring)]
+        nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy == "end" and net == record.ring)]
         gate_nets.append(_ordered(nets))
     strip_nets = [_strip_tracks(record, row) for row in rows]
 
@@ -151,9 +175,12 @@ def draw(record, rules):
     def rect(index, layer, x0, y0, x1, y1):
         drawing.rect(layer, x0, ymap(index, y0), x1, ymap(index, y1))
 
+    reach = {}         # y -> x of every landing on that track
+
     def landing(x, y):
         drawing.rect("metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         drawing.rect("m2contact", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+        reach.setdefault(y, []).append(x)
 
     # ROWS
     for index, row in enumerate(rows):
@@ -169,7 +196,8 @@ def draw(record, rules):
             rect(index, layers["diff"], x0, 0, x1, w)
             rect(index, layers["contact"], xc - half, CONTACT_END, xc + half, w - CONTACT_END)
             rect(index, "locali", xc - half, dims.li_end, xc + half, w - dims.li_end)
-            rect(index, "viali", xc - half, MCON_END, xc + half, w - MCON_END)
+            # on a finger narrower than two mcon ends and a contact, the mcon keeps its full height
+            rect(index, "viali", xc - half, MCON_END, xc + half, max(w - MCON_END, MCON_END + contact))
             track = tracks[(f"strip{index}", net)]
             rect(index, "metal1", xc - dims.met1_half, dims.met1_end, xc + dims.met1_half, ymap(index, track))
             landing(xc, track)
@@ -179,7 +207,7 @@ def draw(record, rules):
             rect(index, "poly", x0, -GATE_EXT - BAR, x1, -GATE_EXT)
             rect(index, "polycont", xc - half, top - contact, xc + half, top)
             rect(index, "locali", xc - dims.pad_half, top - contact - rules["li.5"], xc + dims.pad_half, top + rules["li.5"])
-            if dummy and net == record.ring:
+            if dummy == "end" and net == record.ring:
                 continue
             rect(index, "viali", xc - half, top - contact, xc + half, top)
             track = ymap(index, tracks[(gate_region, net)])
@@ -197,7 +225,8 @@ def draw(record, rules):
     for net, ys in by_net.items():
         if len(ys) < 2 or net == record.ring:
             continue
-        side = sum(sides) % 2
+        exit = record.exits.get(net, "both")
+        side = {"left": 0, "right": 1}.get(exit, sum(sides) % 2)
         step = EDGE_CLEAR + sides[side] * TRACK_PITCH
         sides[side] += 1
         x = left - step if side == 0 else right + step
@@ -207,9 +236,16 @@ def draw(record, rules):
 
     span0 = left - EDGE_CLEAR - max(sides[0] - 1, 0) * TRACK_PITCH - pad
     span1 = right + EDGE_CLEAR + max(sides[1] - 1, 0) * TRACK_PITCH + pad
+    # a track runs over its own landings and on to the side where its port leaves the array
+    ends = {}          # (region, net) -> (x0, x1)
     for (region, net), y in tracks.items():
-        if net != record.ring:
-            drawing.rect("metal2", span0, y - pad / 2, span1, y + pad / 2)
+        if net == record.ring:
+            continue
+        exit = record.exits.get(net, "none")
+        x0 = span0 if exit in ("left", "both") else min(reach[y]) - pad / 2
+        x1 = span1 if exit in ("right", "both") else max(reach[y]) + pad / 2
+        ends[(region, net)] = (x0, x1)
+        drawing.rect("metal2", x0, y - pad / 2, x1, y + pad / 2)
 
     # GUARD RING
     x0, y0, x1, y1 = drawing.bbox()
@@ -219,15 +255,17 @@ def draw(record, rules):
     # RING NET TRACKS AND DUMMY TIES
     for (region, net), y in tracks.items():
         if net == record.ring:
+            ends[(region, net)] = (ring.mid_left - pad / 2, ring.mid_right + pad / 2)
             drawing.rect("metal2", ring.mid_left - pad / 2, y - pad / 2, ring.mid_right + pad / 2, y + pad / 2)
             landing(ring.mid_left, y)
             landing(ring.mid_right, y)
+    # an end dummy ties to the side of the ring beyond it, so that the tie passes no other gate
     for index, row in enumerate(rows):
         for xc, x0, x1, net, dummy in row.gates:
-            if not (dummy and net == record.ring):
+            if not (dummy == "end" and net == record.ring):
                 continue
             top = dims.gate_top
-            if xc < 0:
+            if xc == row.gates[0][0]:
                 rect(index, "locali", ring.inner[0] - 0.1, top - contact - rules["li.5"], xc, top + rules["li.5"])
             else:
                 rect(index, "locali", xc, top - contact - rules["li.5"], ring.inner[2] + 0.1, top + rules["li.5"])
@@ -241,5 +279,15 @@ def draw(record, rules):
         if not ys:
             raise LayoutError(f"{record.cell}: port {port} reaches no track")
         y = ys[0]
-        drawing.label(port, "metal2", span0, y - pad / 2, span0 + pad, y + pad / 2)
+        if record.exits[port] == "right":
+            drawing.label(port, "metal2", span1 - pad, y - pad / 2, span1, y + pad / 2)
+        else:
+            drawing.label(port, "metal2", span0, y - pad / 2, span0 + pad, y + pad / 2)
+
+    # TRACK ENDS FOR THE PLACER
+    drawing.ring = ring
+    drawing.track_width = pad
+    drawing.tracks = {}
+    for (region, net), y in tracks.items():
+        drawing.tracks.setdefault(net, []).append((y, *ends[(region, net)]))
     return drawing

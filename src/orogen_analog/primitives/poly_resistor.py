@@ -154,10 +154,20 @@ def draw(record, rules):
         for hx0, hy0, hx1, hy1 in heads[k]:
             drawing.rect("metal1", edge, hy0, hx1 if k == 0 else hx0, hy1)
 
-    # PINS
+    # PINS AND END TRACKS
+    # each end also reaches both sides of the ring on met2, where the placer picks it up
     first_end, last_end = record.ends
-    drawing.label(first_end, "metal1", *active[0][0])
     last_side = 1 if record.connect == "parallel" or record.strips % 2 == 1 else 0
-    drawing.label(last_end, "metal1", *active[-1][last_side])
+    pad = rules["via.1a"] + 2 * rules["via.5a"]
+    via = rules["via.1a"] + 2 * rules["via.4a"]
+    drawing.ring = ring
+    drawing.track_width = pad
+    drawing.tracks = {}
+    for net, head in ((first_end, active[0][0]), (last_end, active[-1][last_side])):
+        drawing.label(net, "metal1", *head)
+        x, y = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+        drawing.rect("m2contact", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+        drawing.rect("metal2", ring.inner[0], y - pad / 2, ring.inner[2], y + pad / 2)
+        drawing.tracks[net] = [(y, ring.inner[0], ring.inner[2])]
     drawing.label(record.ring, "metal1", *ring.label_box)
     return drawing

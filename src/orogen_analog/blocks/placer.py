@@ -1,0 +1,361 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import circuit, netlist, pdk, record
+from ..magic import Drawing, LayoutError
+from ..primitives import mos_array, poly_resistor
+
+SIDES = ("left", "right")
+PITCH = 0.70             # centre to centre of two routes on one metal
+RAIL_WIDTH = 2.0
+STRAP_WIDTH = 1.0
+VIA2 = 0.28              # via2 as Magic draws it
+VIA2_PAD = 0.37          # met2 and met3 around a via2
+
+
+class FloorplanError(LayoutError):
+    pass
+
+
+@dataclass(frozen=True)
+class Tap:
+    array: str
+    side: str
+    index: int
+
+
+@dataclass(frozen=True)
+class Route:
+    net: str
+    trunk: float
+    taps: tuple
+
+
+@dataclass
+class Array:
+    cell: str
+    x: float
+    y: float
+    nets: dict              # array port -> top net
+    ring: str               # top net of the ring
+    drawing: Drawing
+    box: tuple = None       # in top coordinates
+
+    def top(self, port):
+        return self.nets.get(port, port)
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    cell: str
+    kit: str
+    ports: tuple
+    supplies: tuple         # (top rail net, bottom rail net)
+    space: float
+    arrays: dict
+    routes: tuple
+    root: Path
+
+
+@dataclass
+class Placement:
+    drawing: Drawing
+    lengths: dict = field(default_factory=dict)     # net -> um of top-level wire
+    crossings: dict = field(default_factory=dict)   # net -> nets whose wires cross it
+
+
+# RECORD
+def _need(table, key, kind, where):
+    return record.need(table, key, kind, where, FloorplanError)
+
+
+def _array_drawing(root, cell):
+    source = root / "designs" / f"{cell}.toml"
+    data = record.read_toml(source, "array record", FloorplanError)
+    rules = pdk.rules(data.get("kit", ""))
+    if data.get("kind") == "res_high_po":
+        return poly_resistor.draw(poly_resistor.parse(data, str(source)), rules)
+    return mos_array.draw(record.parse(data, str(source)), rules)
+
+
+def _ring_net(root, cell):
+    return record.read_toml(root / "designs" / f"{cell}.toml", "array record", FloorplanError)["ring"]
+
+
+def parse(data, root, where="floorplan"):
+    root = Path(root)
+    cell = _need(data, "cell", str, where)
+    kit = _need(data, "kit", str, where)
+    pdk.rules(kit)
+    schematic = circuit.load(root / _need(data, "circuit", str, where))
+    supplies = tuple(_need(data, "supplies", list, where))
+    if len(supplies) != 2 or not all(net in schematic.ports for net in supplies):
+        raise FloorplanError(f"{where}: supplies are the two rail nets among the ports, top first")
+    space = record.positive(_need(data, "space", float, where), "space", where, FloorplanError)
+
+    arrays = {}
+    for entry in _need(data, "array", list, where):
+        name = _need(entry, "cell", str, f"{where}: array")
+        here = f"{where}: array {name}"
+        if name in arrays:
+            raise FloorplanError(f"{here}: placed twice")
+        at = _need(entry, "at", list, here)
+        if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
+            raise FloorplanError(f"{here}: at is [x, y] in um")
+        nets = entry.get("nets", {})
+        drawing = _array_drawing(root, name)
+        ring = _ring_net(root, name)
+        arrays[name] = Array(name, float(at[0]), float(at[1]), dict(nets), nets.get(ring, ring), drawing)
+
+    routes = []
+    for index, entry in enumerate(_need(data, "route", list, where)):
+        here = f"{where}: route {index + 1}"
+        net = _need(entry, "net", str, here)
+        trunk = float(_need(entry, "trunk", float, here))
+        taps = []
+        for text in _need(entry, "taps", list, here):
+            words = str(text).split()
+            if len(words) not in (2, 3) or words[1] not in SIDES or (len(words) == 3 and not words[2].isdigit()):
+                raise FloorplanError(f"{here} ({net}): tap {text!r} is not 'ARRAY left|right [TRACK]'")
+            if words[0] not in arrays:
+                raise FloorplanError(f"{here} ({net}): tap on {words[0]}, which is not placed")
+            taps.append(Tap(words[0], words[1], int(words[2]) if len(words) == 3 else 0))
+        if not taps:
+            raise FloorplanError(f"{here} ({net}): a route has at least one tap")
+        routes.append(Route(net, trunk, tuple(taps)))
+    return Floorplan(cell, kit, schematic.ports, supplies, space, arrays, tuple(routes), root)
+
+
+def load(path, root):
+    return parse(record.read_toml(path, "floorplan", FloorplanError), root, where=str(path))
+
+
+# CHECKS
+def _overlap(first, second, gap=0.0):
+    return (first[0] < second[2] + gap and second[0] < first[2] + gap
+            and first[1] < second[3] + gap and second[1] < first[3] + gap)
+
+
+def _place_arrays(plan):
+    for array in plan.arrays.values():
+        x0, y0, x1, y1 = array.drawing.bbox()
+        array.box = (array.x + x0, array.y + y0, array.x + x1, array.y + y1)
+    placed = list(plan.arrays.values())
+    for k, first in enumerate(placed):
+        for second in placed[k + 1:]:
+            if _overlap(first.box, second.box, plan.space):
+                raise FloorplanError(f"{plan.cell}: arrays {first.cell} and {second.cell} overlap "
+                                     f"or sit closer than {plan.space:g} um")
+
+
+def _track(plan, route, tap):
+    """(y, x of the track end) in top coordinates of the track that the tap leaves by."""
+    array = plan.arrays[tap.array]
+    ports = [port for port in array.drawing.tracks if array.top(port) == route.net]
+    if not ports:
+        raise FloorplanError(f"{plan.cell}: route of net {route.net} taps {tap.array}, which has no port on {route.net}")
+    tracks = array.drawing.tracks
+    left = min(x0 for port in tracks if array.top(port) != array.ring for (_, x0, _) in tracks[port])
+    right = max(x1 for port in tracks if array.top(port) != array.ring for (_, _, x1) in tracks[port])
+    reaching = []
+    for port in ports:
+        for y, x0, x1 in tracks[port]:
+            if array.top(port) == array.ring or (x0 <= left + 1e-6 if tap.side == "left" else x1 >= right - 1e-6):
+                reaching.append((y, x0 if tap.side == "left" else x1))
+    reaching.sort()
+    if tap.index >= len(reaching):
+        raise FloorplanError(f"{plan.cell}: {tap.array} has {len(reaching)} track(s) of {route.net} "
+                             f"reaching its {tap.side} side, not {tap.index + 1}")
+    y, x = reaching[tap.index]
+    edge = array.box[0] if tap.side == "left" else array.box[2]
+    if (route.trunk - edge) * (1 if tap.side == "right" else -1) <= 0:
+        raise FloorplanError(f"{plan.cell}: trunk of net {route.net} at x = {route.trunk:g} is not "
+                             f"{tap.side} of {tap.array}")
+    return array.y + y, array.x + x
+
+
+def _check_connected(plan):
+    """Every net that two arrays share is joined by routes or by a rail, and every pin is reached."""
+    rails = set(plan.supplies)
+    holders = {}
+    for array in plan.arrays.values():
+        for port in array.drawing.tracks:
+            holders.setdefault(array.top(port), set()).add(array.cell)
+        holders.setdefault(array.ring, set()).add(array.cell)
+    for route in plan.routes:
+        if route.net in rails:
+            raise FloorplanError(f"{plan.cell}: {route.net} is a rail net and takes no route")
+        if route.net not in holders:
+            raise FloorplanError(f"{plan.cell}: route of net {route.net}, which no array has")
+        for tap in route.taps:
+            if tap.array not in holders[route.net]:
+                raise FloorplanError(f"{plan.cell}: route of net {route.net} taps {tap.array}, "
+                                     f"which has no port on {route.net}")
+
+    for net, cells in holders.items():
+        if net in rails:
+            loose = [array.cell for array in plan.arrays.values() if array.cell in cells and array.ring != net]
+            if loose:
+                raise FloorplanError(f"{plan.cell}: net {net} is left unrouted in {', '.join(sorted(loose))}, "
+                                     f"whose ring is not on {net}")
+            continue
+        group = {cell: cell for cell in cells}
+
+        def find(cell):
+            while group[cell] != cell:
+                cell = group[cell]
+            return cell
+
+        for route in plan.routes:
+            if route.net == net:
+                first = find(route.taps[0].array)
+                for tap in route.taps[1:]:
+                    group[find(tap.array)] = first
+        parts = sorted({find(cell) for cell in cells})
+        if len(parts) > 1:
+            raise FloorplanError(f"{plan.cell}: net {net} is left unrouted between {' and '.join(parts)}")
+        if net in plan.ports and not any(route.net == net for route in plan.routes):
+            raise FloorplanError(f"{plan.cell}: pin {net} has no route to label")
+    for port in plan.ports:
+        if port not in holders:
+            raise FloorplanError(f"{plan.cell}: pin {port} is on no array")
+
+
+# DRAWING
+def place(plan, gds_dir):
+    rules = pdk.rules(plan.kit)
+    _place_arrays(plan)
+    _check_connected(plan)
+    any_array = next(iter(plan.arrays.values()))
+    pad = any_array.drawing.track_width
+    via = rules["via.1a"] + 2 * rules["via.4a"]
+    drawing = Drawing(rules)
+    placement = Placement(drawing)
+
+    # ROUTES
+    # a route is one met1 trunk with a met2 stub from each tapped array; a single tap is a stub alone
+    stubs = []       # (net, x0, x1, y)
+    trunks = []      # (net, x, y0, y1)
+    for route in plan.routes:
+        ends = [_track(plan, route, tap) for tap in route.taps]
+        length = 0.0
+        for (y, x), tap in zip(ends, route.taps):
+            x0, x1 = sorted((x, route.trunk))
+            stubs.append((route.net, x0 - pad / 2, x1 + pad / 2, y, tap.array))
+            length += x1 - x0
+        ys = [y for (y, _) in ends]
+        if len(ends) > 1:
+            trunks.append((route.net, route.trunk, min(ys), max(ys)))
+            length += max(ys) - min(ys)
+        placement.lengths[route.net] = placement.lengths.get(route.net, 0.0) + length
+
+    for net, x0, x1, y, own in stubs:
+        box = (x0, y - pad / 2, x1, y + pad / 2)
+        for array in plan.arrays.values():
+            if array.cell != own and _overlap(box, array.box):
+                raise FloorplanError(f"{plan.cell}: route of net {net} from {own} crosses array {array.cell}")
+    for net, x, y0, y1 in trunks:
+        box = (x - pad / 2, y0 - pad / 2, x + pad / 2, y1 + pad / 2)
+        for array in plan.arrays.values():
+            if _overlap(box, array.box):
+                raise FloorplanError(f"{plan.cell}: trunk of net {net} crosses array {array.cell}")
+    for k, first in enumerate(stubs):
+        for second in stubs[k + 1:]:
+            if first[0] != second[0] and abs(first[3] - second[3]) < PITCH - 1e-6 and first[1] < second[2] and second[1] < first[2]:
+                raise FloorplanError(f"{plan.cell}: nets {first[0]} and {second[0]} meet on met2 at y = {first[3]:.2f}")
+    for k, first in enumerate(trunks):
+        for second in trunks[k + 1:]:
+            if first[0] != second[0] and abs(first[1] - second[1]) < PITCH - 1e-6 and first[2] < second[3] and second[2] < first[3]:
+                raise FloorplanError(f"{plan.cell}: nets {first[0]} and {second[0]} meet on met1 at x = {first[1]:.2f}")
+    for net, x0, x1, y, _ in stubs:
+        for other, x, y0, y1 in trunks:
+            if other != net and x0 < x < x1 and y0 <= y <= y1:
+                placement.crossings.setdefault(net, set()).add(other)
+                placement.crossings.setdefault(other, set()).add(net)
+
+    for net, x0, x1, y, _ in stubs:
+        drawing.rect("metal2", x0, y - pad / 2, x1, y + pad / 2)
+    for net, x, y0, y1 in trunks:
+        drawing.rect("metal1", x - pad / 2, y0 - pad / 2, x + pad / 2, y1 + pad / 2)
+        for stub in stubs:
+            if stub[0] == net and y0 <= stub[3] <= y1 and stub[1] <= x <= stub[2]:
+                drawing.rect("m2contact", x - via / 2, stub[3] - via / 2, x + via / 2, stub[3] + via / 2)
+
+    # RAILS
+    # the top rail takes every ring on the first supply, the bottom rail every ring on the second
+    left = min(array.box[0] for array in plan.arrays.values())
+    right = max(array.box[2] for array in plan.arrays.values())
+    top = max(array.box[3] for array in plan.arrays.values()) + plan.space
+    bottom = min(array.box[1] for array in plan.arrays.values()) - plan.space
+    rails = {plan.supplies[0]: (top, top + RAIL_WIDTH), plan.supplies[1]: (bottom - RAIL_WIDTH, bottom)}
+    straps = []
+    for array in plan.arrays.values():
+        if array.ring not in rails:
+            continue
+        ring = array.drawing.ring
+        x = array.x + (ring.outer[0] + ring.outer[2]) / 2
+        upward = array.ring == plan.supplies[0]
+        side = ring.outer[3] - (ring.outer[3] - ring.inner[3]) / 2 if upward else (ring.outer[1] + ring.inner[1]) / 2
+        y = array.y + side
+        rail = rails[array.ring]
+        straps.append((array.ring, x, y, rail[0] if upward else rail[1], array.cell))
+    for k, first in enumerate(straps):
+        for second in straps[k + 1:]:
+            if first[0] != second[0] and abs(first[1] - second[1]) < STRAP_WIDTH + 0.3 \
+                    and min(first[2], first[3]) < max(second[2], second[3]) and min(second[2], second[3]) < max(first[2], first[3]):
+                raise FloorplanError(f"{plan.cell}: straps of {first[4]} and {second[4]} meet on met3")
+    for net, (y0, y1) in rails.items():
+        drawing.rect("metal3", left, y0, right, y1)
+        drawing.label(net, "metal3", left, y0, left + RAIL_WIDTH, y1)
+    for net, x, y, end, _ in straps:
+        drawing.rect("metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        drawing.rect("m2contact", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+        drawing.rect("metal2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+        drawing.rect("m3contact", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+        drawing.rect("metal3", x - STRAP_WIDTH / 2, min(y, end) - VIA2_PAD / 2, x + STRAP_WIDTH / 2, max(y, end) + VIA2_PAD / 2)
+
+    # PINS
+    for port in plan.ports:
+        if port in rails:
+            continue
+        route = next(route for route in plan.routes if route.net == port)
+        trunk = next((trunk for trunk in trunks if trunk[0] == port), None)
+        if trunk:
+            _, x, y0, y1 = trunk
+            drawing.label(port, "metal1", x - pad / 2, y1 - pad / 2, x + pad / 2, y1 + pad / 2)
+        else:
+            stub = next(stub for stub in stubs if stub[0] == port)
+            x = route.trunk
+            drawing.label(port, "metal2", x - pad / 2, stub[3] - pad / 2, x + pad / 2, stub[3] + pad / 2)
+
+    # SUBCELLS
+    for array in plan.arrays.values():
+        drawing.place(array.cell, Path(gds_dir) / f"{array.cell}.gds", array.x, array.y)
+    return placement
+
+
+# SCHEMATIC DUMMIES
+def dummy_lines(plan):
+    """Netlist lines of every dummy in the placed arrays, on the top cell's nets."""
+    root = plan.root
+    lines = []
+    for array in plan.arrays.values():
+        data = record.read_toml(root / "designs" / f"{array.cell}.toml", "array record", FloorplanError)
+        if data.get("kind") == "res_high_po":
+            strips = poly_resistor.parse(data, array.cell)
+            size = f"W={strips.w:g} L={strips.l:g}"
+            ring = array.top(strips.ring)
+            for k in (1, 2):
+                lines.append(f"X{strips.name}D_{k} {ring} {ring} {ring} {strips.model} {size}")
+            continue
+        cells = record.parse(data, array.cell)
+        for row_index, row in enumerate(cells.rows):
+            count = 0
+            for index, code in enumerate(row.pattern):
+                if code != record.DUMMY:
+                    continue
+                count += 1
+                left, right = (array.top(net) for net in netlist.dummy_nets(cells, row.pattern, index))
+                lines.append(f"XD_{array.cell}_{row_index}_{count} {left} {array.top(cells.off)} {right} "
+                             f"{array.top(cells.bulk)} {cells.model} W={row.finger_w:g} L={row.l:g}")
+    return lines
