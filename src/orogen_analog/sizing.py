@@ -24,6 +24,9 @@ BIAS = (20.0, 8.0, 10.0)    # W, L and finger of MB, MN and the NMOS switches; M
 RS_STEP = 0.5
 RS_LONGEST = 40.0
 RS_CORNER = "ss_2v7_cold"
+# wiring at a and at b of the layout at commit 54f880d, 24.10 and 24.80 fF (signoff extract of
+# ota_rlcmfb, summed by python -m orogen_analog.wiring), added to the device capacitance there
+WIRING_AB_FF = 24.45
 
 # NMOS and PMOS process of each corner
 PROCESS = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"), "sf": ("ss", "ff"), "fs": ("ff", "ss")}
@@ -199,6 +202,7 @@ def analyse(ota, corner, devices):
         r_node = 1 / (1 / r + m1["gds"] + m3["gds"])
         kenh = m3["gm"] * r_node
         ca += cox * d["MR1"].w * d["MR1"].l / 2     # the channel splits between a and c
+        ca += WIRING_AB_FF * 1e-15
         rs = ota.resistors["RS"]
         rs_ohm = pdk.resistance(ota.kit, rs.kind, rs.w, rs.l, {"ss": "sheet_high", "ff": "sheet_low"}.get(corner.process, "sheet"))
         figures.update({
