@@ -3,9 +3,10 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
-MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor
+MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_pmos supply_pmos mirror_pmos_diode
+BLOCKS = ota_rlcmfb ota_conventional
 
-.PHONY: all install build main test cells layouts layout-check slew-test lock clean
+.PHONY: all install build main test cells layouts layout-check picture slew-test lock clean
 
 all: main
 
@@ -20,7 +21,7 @@ build: install
 	$(PYTHON) -m orogen_analog all
 
 main: build
-	signoff run signoff/primitives.toml
+	signoff run signoff/ota.toml
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -34,9 +35,13 @@ cells: install
 layouts: install
 	PYTHONPATH=src $(PYTHON) -m orogen_analog layouts
 
-# the own guard-ring and dummy check on every MOS array (faults ring_removed and dummies_removed)
+# the own guard-ring and dummy check on every MOS array and both OTAs (faults ring_removed and dummies_removed)
 layout-check: layouts
-	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds)
+	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+
+# the layout picture of the design note
+picture: layouts
+	$(PYTHON) -m orogen_analog.picture build/gds/ota_rlcmfb.gds doc/ota_rlcmfb.png --width 1600
 
 # the own test of the shared slew macro, run on this folder's own sources (fault sr_swapped)
 slew-test: install

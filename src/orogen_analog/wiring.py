@@ -5,6 +5,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from . import record
+
 SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}       # to fF, by SPICE suffix
 VALUE = re.compile(r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([afp]?)$", re.IGNORECASE)
 
@@ -53,6 +55,68 @@ def capacitances(path):
             total[second] += value
         between[tuple(sorted((first, second)))] += value
     return dict(total), dict(between)
+
+
+# HAND ESTIMATE
+# Magic's nominal extraction values for sky130A, wire over substrate: area in aF/um2, fringe and
+# sidewall in aF/um (the sidewall value holds at 0.3 um and falls as 1/spacing)
+AREA = {"metal1": 25.78, "metal2": 17.5}
+FRINGE = {"metal1": 40.57, "metal2": 37.76}
+SIDEWALL_M2 = (50.0, 0.3)
+TRACK_SPACING = 0.38        # between the met2 tracks of an array
+# zero-bias junction capacitance of the kit's g5v0d10v5 models (cjs in fF/um2, cjsws in fF/um)
+JUNCTION = {"nmos": (0.847, 0.0864), "pmos": (0.779, 0.0996)}
+
+
+def hand_wire(placement, plan, net):
+    """fF of met2 tracks and stubs and the met1 trunk of a net, with a neighbour track on each side
+    of every track inside an array; risers, edge columns and gate poly are left out."""
+    width = placement.drawing.rules["via.1a"] + 2 * placement.drawing.rules["via.5a"]
+    inside = sum(x1 - x0 for array in plan.arrays.values()
+                 for port, tracks in array.drawing.tracks.items() if array.top(port) == net
+                 for (_, x0, x1) in tracks)
+    stubs, trunk = placement.wires[net]
+    ground = (inside + stubs) * (width * AREA["metal2"] + 2 * FRINGE["metal2"])
+    ground += trunk * (width * AREA["metal1"] + 2 * FRINGE["metal1"])
+    sidewall = inside * 2 * SIDEWALL_M2[0] * SIDEWALL_M2[1] / TRACK_SPACING
+    return (ground + sidewall) / 1000
+
+
+def drawn_drains(root, plan, net, strip_w):
+    """(kind, um2, um) of the drain strips on a net: one strip a unit, shared by its two fingers."""
+    found = []
+    for array in plan.arrays.values():
+        data = record.read_toml(root / "designs" / f"{array.cell}.toml", "array record", WiringError)
+        if data.get("kind") not in JUNCTION:
+            continue
+        cells = record.parse(data, array.cell)
+        for device in cells.devices.values():
+            if array.top(device.drain) == net:
+                found.append((cells.kind, device.units * strip_w * device.finger_w,
+                              device.units * 2 * (strip_w + device.finger_w)))
+    return found
+
+
+def extracted_drains(path, net):
+    """(kind, um2, um) of every extracted device side on a net, from its ad/pd or as/ps."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not line.startswith("X") or len(fields) < 6:
+            continue
+        model = fields[5]
+        kind = "nmos" if "nfet" in model else "pmos" if "pfet" in model else None
+        if kind is None:
+            continue
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        for node, area, perimeter in ((fields[1], "ad", "pd"), (fields[3], "as", "ps")):
+            if base(node) == net:
+                found.append((kind, float(values[area]), float(values[perimeter])))
+    return found
+
+
+def junction(drains):
+    return sum(JUNCTION[kind][0] * area + JUNCTION[kind][1] * perimeter for kind, area, perimeter in drains)
 
 
 def main(argv=None):

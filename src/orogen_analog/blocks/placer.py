@@ -61,6 +61,7 @@ class Floorplan:
 class Placement:
     drawing: Drawing
     lengths: dict = field(default_factory=dict)     # net -> um of top-level wire
+    wires: dict = field(default_factory=dict)       # net -> (um of met2 stubs, um of met1 trunks)
     crossings: dict = field(default_factory=dict)   # net -> nets whose wires cross it
 
 
@@ -238,16 +239,18 @@ def place(plan, gds_dir):
     trunks = []      # (net, x, y0, y1)
     for route in plan.routes:
         ends = [_track(plan, route, tap) for tap in route.taps]
-        length = 0.0
+        stub_length = trunk_length = 0.0
         for (y, x), tap in zip(ends, route.taps):
             x0, x1 = sorted((x, route.trunk))
             stubs.append((route.net, x0 - pad / 2, x1 + pad / 2, y, tap.array))
-            length += x1 - x0
+            stub_length += x1 - x0
         ys = [y for (y, _) in ends]
         if len(ends) > 1:
             trunks.append((route.net, route.trunk, min(ys), max(ys)))
-            length += max(ys) - min(ys)
-        placement.lengths[route.net] = placement.lengths.get(route.net, 0.0) + length
+            trunk_length = max(ys) - min(ys)
+        before = placement.wires.get(route.net, (0.0, 0.0))
+        placement.wires[route.net] = (before[0] + stub_length, before[1] + trunk_length)
+        placement.lengths[route.net] = sum(placement.wires[route.net])
 
     for net, x0, x1, y, own in stubs:
         box = (x0, y - pad / 2, x1, y + pad / 2)

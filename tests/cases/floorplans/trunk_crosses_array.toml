@@ -22,7 +22,7 @@ at = [0.0, 50.7]
 
 [[array]]
 cell = "poly_resistor"
-at = [-50.0, 40.0]
+at = [-50.0, 36.0]
 nets = { vo = "spare_top", vout = "spare_bottom" }
 
 # A AND B

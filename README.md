@@ -7,24 +7,33 @@ layout shape itself in Magic Tcl, and renders ngspice benches from Jinja2 templa
 product is a class-AB buffer OTA with resistive local common-mode feedback, built from a set of
 matched primitives, and a level shifter that drives its power-down.
 
-Today the five primitives are drawn, extracted and measured, and sign off with `SIGNOFF PASS`
-(`doc/primitives.md`): `pair_nmos` (input pair, ABBA over BAAB), `mirror_nmos` (MB/MT at 1:20 and
-M5/M6 at 1:1), `mirror_pmos` (M3, M4, M3P, M4P), `triode_resistor` (MR1, MR2 in their own n-well)
-and `poly_resistor` (Rs). The OTAs `ota_rlcmfb` and `ota_conventional` are sized and simulated as
-schematics over every corner (`doc/ota_rlcmfb.md`), and their layouts are next. Everything not
-built yet is listed in `signoff/pending`.
+The OTAs `ota_rlcmfb` and `ota_conventional` are laid out whole: a placer under
+`src/orogen_analog/blocks/` places the arrays of each as subcells from a floorplan record in
+`designs/` and routes between them, and both pass DRC and LVS and are extracted with wire
+resistance (`doc/ota_rlcmfb.md`). The five primitives (`pair_nmos`, `mirror_nmos`, `mirror_pmos`,
+`triode_resistor` and `poly_resistor`) sign off alone as well (`doc/primitives.md`). The level
+shifter is next. Everything not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 On a fresh machine, from the project's root:
 
 ```
-make            # builds every netlist, layout and deck, then signs off the primitives
+make            # builds every netlist, layout and deck, then signoff run signoff/ota.toml
 make test       # pytest, the own layout check, then signoff run on every configuration under signoff/
 ```
 
 `make layout-check` builds the layouts and runs the own guard-ring and dummy check,
-`checks/layout_check.py`, on every MOS array.
+`checks/layout_check.py`, on every MOS array and on both OTAs. `make picture` renders the layout of
+`ota_rlcmfb` to `doc/ota_rlcmfb.png` with KLayout.
+
+Three small commands derive the figures of the design note:
+
+```
+.venv/bin/python -m orogen_analog.wiring build/extracted/ota_rlcmfb.spice a b vo vout   # extracted C per net
+.venv/bin/python -m orogen_analog.shifts --schematic S.csv --extracted E.csv --limits signoff/ota.limits.toml
+.venv/bin/python -m orogen_analog.picture build/gds/ota_rlcmfb.gds doc/ota_rlcmfb.png
+```
 
 The sizing records of the OTAs and the device tables under them are committed. They are written
 again, when a sizing choice changes, by
@@ -48,7 +57,7 @@ failed stands in `signoff/pending`.
 | Magic | runs the layout scripts and writes GDS, with the kit's `sky130A.magicrc` |
 | Netgen | LVS, run by signoff |
 | KLayout | DRC deck, run by signoff; its Python module (`klayout` from PyPI) runs the own layout check |
-| Python 3.11 | the library, with Jinja2, klayout and pytest from PyPI |
+| Python 3.11 | the library, with Jinja2, klayout and pytest from PyPI; `.ci/run` installs python3-venv for the Makefile's venv |
 
 The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in `.venv`.
 
@@ -56,14 +65,14 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 | path | contents |
 |---|---|
-| `designs/` | sizing records, one per cell |
+| `designs/` | sizing records, one per cell, and the floorplans of the OTAs |
 | `src/orogen_analog/tables/` | device tables and the sweep that writes them |
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `checks/` | the own layout check |
 | `doc/design_review.rst` | review findings and what covers each |
-| `doc/ota_rlcmfb.md` | the OTA's sizing and its schematic figures over the corners |
+| `doc/ota_rlcmfb.md` | the OTA's sizing, layout and figures over the corners, schematic and extracted |
 | `doc/primitives.md` | the primitives, their benches and figures after extraction, and the own layout check |
 | `build/` | GDS and sign-off runs, never committed |
 
