@@ -14,10 +14,12 @@ IREF_UA = 0.25              # counted in the iq row, so kept small (design revie
 KENH_BAND = (14.0, 30.0)    # design review R10
 IQ_MARGIN_UA = 0.5          # design review R3
 HEADROOM_V = 0.1            # replica chain sink, design review R2
-TRIODE_L = 8.0
-TRIODE_PAIRS = ((4.0, 4.0), (4.0, 6.0), (4.0, 8.0), (4.0, 12.0))    # W of MR and MC2
-TRIODE_FINGER = 2.0         # MR: one unit each, so the triode array is no wider than mirror_pmos
-REPLICA_FINGER = 1.0        # MC2
+# MR and MC2 at L = 4 um: the n-well of the triode array is on c, and its capacitance slows the
+# settling of c, so the array is kept small (one unit of MR each, doc/ota_rlcmfb.md)
+TRIODE_L = 4.0
+TRIODE_PAIRS = ((2.0, 2.0), (2.0, 4.0), (2.0, 6.0))    # W of MR and MC2
+TRIODE_FINGER = 1.0
+REPLICA_FINGER = 1.0
 RS_W = 0.69
 LOAD = (10.0, 2.0, 5.0)     # W, L and finger of M3, M4, M3P and M4P
 BIAS = (20.0, 8.0, 10.0)    # W, L and finger of MB, MN and the NMOS switches; MT is 20 of MB
@@ -266,14 +268,11 @@ def check(analysis, iq_max):
             raise SizingError(f"iq {figures['iq_ua']:.2f} uA at {name} leaves less than {IQ_MARGIN_UA} uA to the iq row")
 
 
-def kenh_low_gain(ota, all_corners, devices, length=1.0):
-    """Hand gain at each corner with MR1 and MR2 shortened to length and MC2 as sized (fault kenh_low).
-
-    The tables hold a 0.5 um finger at L = 1 um, and the channel conductance scales with W.
-    """
+def kenh_low_gain(ota, all_corners, devices, length=0.5):
+    """Hand gain at each corner with MR1 and MR2 shortened to length and MC2 as sized (fault kenh_low)."""
     shortened = dict(ota.devices)
     for name in ("MR1", "MR2"):
-        shortened[name] = dataclasses.replace(ota.devices[name], l=length, finger_w=0.5)
+        shortened[name] = dataclasses.replace(ota.devices[name], l=length)
     ota = dataclasses.replace(ota, devices=shortened)
     return {corner.name: analyse(ota, corner, devices)[0]["gain_db"] for corner in all_corners}
 
