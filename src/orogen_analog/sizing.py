@@ -26,9 +26,9 @@ BIAS = (20.0, 8.0, 10.0)    # W, L and finger of MB, MN and the NMOS switches; M
 RS_STEP = 0.5
 RS_LONGEST = 40.0
 RS_CORNER = "ss_2v7_cold"
-# wiring at a and at b of the layout at commit 54f880d, 24.10 and 24.80 fF (signoff extract of
+# wiring at a and at b of the layout at commit cfe7be9, 22.10 and 22.93 fF (signoff extract of
 # ota_rlcmfb, summed by python -m orogen_analog.wiring), added to the device capacitance there
-WIRING_AB_FF = 24.45
+WIRING_AB_FF = 22.52
 
 # NMOS and PMOS process of each corner
 PROCESS = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"), "sf": ("ss", "ff"), "fs": ("ff", "ss")}
