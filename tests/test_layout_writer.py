@@ -206,7 +206,7 @@ def test_strips_dummies_and_links(strips_data, count, connect, links):
     drawing = poly_resistor.draw(strips, pdk.rules(strips.kit))
     bodies = [r for r in drawing.rects if r[0] == "xhrpoly"]
     assert len(bodies) == count + 2
-    assert {round(r[4] - r[2], 6) for r in bodies} == {round(14.0 - poly_resistor.EXTRACTED_EXTRA, 6)}
+    assert {round(r[4] - r[2], 6) for r in bodies} == {round(strips_data["l"] - poly_resistor.EXTRACTED_EXTRA, 6)}
     # a link or a dummy tie is met1 wider than one strip
     wide = [r for r in drawing.rects if r[0] == "metal1" and r[3] - r[1] > strips.w + 0.1 and r[4] - r[2] == poly_resistor.HEAD]
     assert len(wide) == links + 4

@@ -9,27 +9,49 @@ off rail of every array here. The schematic netlists in `cells/` list every dumm
 
 | cell | devices | pattern | well and ring | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|
-| `pair_nmos` | M1, M2 (W = 20 um, L = 1 um) | ABBA over BAAB | substrate, p+ on vss | 21.2 x 17.3 | 366 | 38.6 |
-| `mirror_nmos` | MB, MT (1:20, L = 8 um); M5, M6 (L = 1 um) | interdigitated, two rows | substrate, p+ on vss | 374.7 x 23.4 | 8753 | 403.0 |
-| `mirror_pmos` | M3P, M3, M4, M4P (W = 10 um, L = 2 um) | one row, outputs outside | n-well, n+ on vdd | 29.5 x 14.7 | 432 | 90.5 |
-| `triode_resistor` | MR1, MR2 (W = 4 um, L = 8 um) | AB over BA | own n-well, n+ on c | 56.6 x 13.3 | 750 | 152.0 |
-| `poly_resistor` | Rs, res_high_po 0.69 um by 14 um | one strip, a dummy strip on each side | substrate, p+ on vss | 7.3 x 21.4 | 157 | 1.4 |
+| `pair_nmos` | M1, M2 (W = 20 um, L = 1 um) | ABBA over BAAB | substrate, p+ on vss | 20.8 x 16.9 | 366 | 32.2 |
+| `mirror_nmos` | MB, MT (1:20, L = 8 um); M5, M6 (L = 1 um) | interdigitated, two rows | substrate, p+ on vss | 374.3 x 23.0 | 8753 | 263.4 |
+| `mirror_pmos` | M3P, M3, M4, M4P (W = 10 um, L = 2 um) | one row, outputs outside | n-well, n+ on vdd | 29.5 x 14.7 | 432 | 80.0 |
+| `triode_resistor` | MR1, MR2 (W = 2 um, L = 4 um) | MR1 over MR2, one unit each | own n-well, n+ on c | 23.1 x 11.9 | 273 | 47.1 |
+| `poly_resistor` | Rs, res_high_po 0.69 um by 18 um | one strip, a dummy strip on each side | substrate, p+ on vss | 7.1 x 25.0 | 186 | 3.3 |
 
-Sizes, areas and wiring capacitance are from `signoff run signoff/primitives.toml` at commit 7a09d00
+Sizes, areas and wiring capacitance are from `signoff run signoff/primitives.toml` at commit 106dc2c
 (SIGNOFF PASS), which also ran DRC (the kit's KLayout deck and Magic's full rules), LVS with pins and
 sizes, extraction and the three layout faults below.
 
 In `mirror_pmos` the M3 and M4 units sit in the middle and each output device on its own side, so the
 a side and the b side mirror each other about the OTA's axis. MR1 and MR2 sit in one n-well tied to
 c, with their own n+ ring on c, because with their bulk on vdd the replica chain runs out of headroom
-at ss_2v7_cold. Rs is drawn as one strip. The record also takes several strips in series (turning at
-alternate ends) or in parallel. Magic reports a res_high_po body 0.16 um longer than its drawn
-xhrpoly, so the writer draws the body that much shorter, and the extracted strip is 14 um long.
+at ss_2v7_cold. The well's capacitance to the substrate hangs on c, so the triode array is kept small
+(`doc/ota_rlcmfb.md`). Rs is drawn as one strip, and each end also reaches both sides of the ring on
+a met2 track. The record also takes several strips in series (turning at alternate ends) or in
+parallel. Magic reports a res_high_po body 0.16 um longer than its drawn xhrpoly, so the writer draws
+the body that much shorter, and the extracted strip is as long as the record says.
 
 In every array the strip tracks run with the source track between the two halves of the drains, so
-that a and b never run side by side. In the triode array this cut the extracted a to b capacitance
-from 12.1 fF to 4.2 fF, in the pair from 4.6 fF to 1.9 fF and in `mirror_pmos` from 2.3 fF to 0.4 fF
-(extracted netlists of the runs at 3c88196 and 7a09d00).
+that a and b never run side by side. In the earlier triode array this cut the extracted a to b
+capacitance from 12.1 fF to 4.2 fF, in the pair from 4.6 fF to 1.9 fF and in `mirror_pmos` from 2.3 fF
+to 0.4 fF (extracted netlists of the runs at 3c88196 and 7a09d00).
+
+The record of an array may also give each port the side where its tracks leave the array (`exits`).
+A track then runs from its own landings to that side only, which keeps a and b short. A row may be
+aligned to the left or right end of the longer row (`align`), which `mirror_nmos` uses to put M5 and
+M6 at the end where d and vo leave. An inner dummy, with its gate on the off rail, may stand between
+two units whose facing strips are on different nets, and the writer refuses one between strips of a
+single net. On fingers narrower than 0.57 um the mcon keeps its full height above the diffusion, which
+the 0.5 um fingers of the supply switches need (LVS found their strips open before).
+
+## Arrays placed only in the OTAs
+
+These arrays are drawn by the same writer and are checked in the OTAs, by DRC, LVS and the own layout
+check. They have no sign-off of their own.
+
+| cell | devices | pattern | well and ring |
+|---|---|---|---|
+| `bias_nmos` | SD, MN, SVB over SNB and SIB (W = 20 um, L = 8 um) | SIB behind an inner dummy, because its sources are on nb | substrate, p+ on vss |
+| `replica_pmos` | MC2 (W = 4 um, L = 4 um) | one unit in each row | own n-well, n+ on cr (c') |
+| `supply_pmos` | SCH and SC (L = 1 um) over MC1 (L = 2 um) | MC1 in its own row, its source sr inside the array | n-well, n+ on vdd |
+| `mirror_pmos_diode` | M3, M4 diode-connected, M3P, M4P | as `mirror_pmos` | n-well, n+ on vdd |
 
 ## Benches
 
@@ -44,23 +66,23 @@ The figures after extraction, from the same run:
 
 | corner | poly_resistor error (%) | triode r (kohm) | triode r by hand (kohm) |
 |---|---|---|---|
-| tt | 0.00 | 1022 | 1001 |
-| tt_2v7 | 0.00 | 1022 | 993 |
-| tt_3v6 | 0.00 | 1022 | 1004 |
-| ss_2v7_hot | 18.49 | 1077 | 1054 |
-| ss_2v7_cold | 8.99 | 853 | 842 |
-| ss_3v6_hot | 18.49 | 1077 | 1061 |
-| ff_2v7_hot | -8.25 | 1169 | 1149 |
-| ff_3v6_cold | -15.60 | 1007 | 980 |
-| sf_2v7_hot | 5.79 | 1167 | 1146 |
-| sf_3v6_cold | -2.69 | 977 | 977 |
-| fs_2v7_hot | 5.79 | 1101 | 1057 |
-| fs_3v6_cold | -2.69 | 907 | 854 |
+| tt | 0.00 | 1382 | 1337 |
+| tt_2v7 | 0.00 | 1382 | 1327 |
+| tt_3v6 | 0.00 | 1382 | 1341 |
+| ss_2v7_hot | 18.58 | 1403 | 1366 |
+| ss_2v7_cold | 8.96 | 1153 | 1112 |
+| ss_3v6_hot | 18.58 | 1403 | 1377 |
+| ff_2v7_hot | -8.21 | 1550 | 1520 |
+| ff_3v6_cold | -15.65 | 1410 | 1402 |
+| sf_2v7_hot | 5.86 | 1540 | 1515 |
+| sf_3v6_cold | -2.72 | 1351 | 1398 |
+| fs_2v7_hot | 5.86 | 1446 | 1370 |
+| fs_3v6_cold | -2.72 | 1246 | 1129 |
 
-The poly_resistance row (at most 30 % either way) is met at every corner, with 18.49 % at the
+The poly_resistance row (at most 30 % either way) is met at every corner, with 18.58 % at the
 ss corners where the kit's sheet resistance is high and the temperature adds to it. The hand column
 of the triode is the sizing code's r at each corner (`designs/ota_rlcmfb.toml`). The triode spreads
-only from 853 to 1169 kohm, because vbr tracks c through the replica chain. Both devices read the
+from 1153 to 1550 kohm, because vbr tracks c through the replica chain. Both devices read the
 same value at each corner, as they must without mismatch. The pair's offset sigma is 2.68 mV over 40
 samples at tt, inside the 3 mV stretch row.
 
@@ -78,14 +100,15 @@ diffusion). Each NMOS gate must lie in the hole of a closed p+ tap ring outside 
 gate in the hole of a closed n+ tap ring inside n-well. The gates that cut one diffusion island form a
 row, and the first and last gate of every row must be dummies, which the check finds by their poly
 being on the net of the enclosing ring. It prints one line per cell and exits 1 on a miss, and 2 when
-it cannot run (a missing or garbled file, no top cell, no gate). `make layout-check` runs it on the four
-MOS arrays after building them from this folder's sources, and `make test` runs it in CI. It does not
+it cannot run (a missing or garbled file, no top cell, no gate). `make layout-check` runs it on the eight
+MOS arrays and on both OTAs after building them from this folder's sources, and `make test` runs it in
+CI. It does not
 apply to `poly_resistor`, which has no gate.
 
 | fault | patch | caught by |
 |---|---|---|
 | ring_removed | the guard-ring writer paints no tap and no tap contact | `make layout-check`: no closed p+ tap ring around nmos gate |
-| dummies_removed | the array writer leaves out the dummy finger at each row end | `make layout-check`: not a dummy tied to the ring |
+| dummies_removed | the array writer leaves out every dummy finger | `make layout-check`: not a dummy tied to the ring |
 | spacing_cut | poly.8 cut from 0.13 um to 0.10 um in `pdk.py` | the kit's DRC (Magic: 56 poly.8 errors in `mirror_nmos`, among others) |
 
 `tests/test_layout_check.py` runs the check on each MOS array and on copies of them with the ring
@@ -93,9 +116,7 @@ removed, the dummy fingers removed, the dummy ties cut, a slot across one side o
 ring's implant swapped, each of which must fail with its message, and on a missing and a garbled GDS.
 Two of the arrays, placed as subcells of one top cell with one turned by 90 degrees, pass as well.
 
-## Open points for the OTA layout
+## In the OTA
 
-The in-array wiring on a is 9.8 fF in the pair, 13.5 fF in `mirror_pmos` and 17.2 fF in the triode
-array (run at 7a09d00), about 40 fF in all against some 45 fF of device capacitance. Most of it is
-the met2 tracks, which run the full width of their array. The OTA layout has to count it when Rs is
-sized, and may shorten the tracks of a and b to the span of their strips.
+The OTA layout (`doc/ota_rlcmfb.md`) places these drawings unchanged. There, the extracted wiring on a
+is 22.1 fF, against about 40 fF in the arrays alone before the tracks were given their exits.
