@@ -4,7 +4,9 @@ Design review findings
 We keep one row for each finding of the design review of the architecture, in our words.
 A finding is covered by the test or run named in its row. Until that test exists, the row
 names the entry of ``signoff/pending`` that stands for it. The second table holds the cases
-of the second review of the plan, and the third what we found ourselves while building.
+of the second review of the plan, the third the review of the OTA layout, and the last what
+we found ourselves while building. "The run at 106dc2c" is ``signoff run signoff/ota.toml`` at
+that commit (``doc/ota_rlcmfb.md``).
 
 .. list-table:: First review
    :header-rows: 1
@@ -36,21 +38,21 @@ of the second review of the plan, and the third what we found ourselves while bu
      - MR1 and MR2 in their own n-well tied to c; vbr from a replica chain; the hand analysis
        reports the sink's headroom at every corner and fails below 0.1 V.
      - ``sizing.check`` refuses a sink under 0.1 V at any corner (``tests/test_sizing.py``, a case
-       just past the limit); the sized design keeps 0.27 V at ss_2v7_cold. MR1 and MR2 on c and
+       just past the limit); the sized design keeps 0.29 V at ss_2v7_cold. MR1 and MR2 on c and
        MC2 on c' (net cr) are held by ``tests/test_ota_netlist.py``. ``triode_resistor`` draws MR1
        and MR2 in one n-well with an n+ ring on c; the triode bench biases it from the replica chain
-       and reads 853 to 1169 kohm after extraction over the 12 corners, against 842 to 1149 kohm by
-       hand (``doc/primitives.md``). The pm row on the schematic in ``signoff run signoff/ota.toml``;
-       after extraction it stays pending as ``ota:spec:pm``.
+       and reads 1153 to 1550 kohm after extraction over the 12 corners, against 1112 to 1520 kohm by
+       hand (``signoff run signoff/primitives.toml`` at 106dc2c). The pm row is met after extraction
+       at every corner, 47.98 deg at least, in the run at 106dc2c.
    * - R3
      - Channel-length modulation at 3.6 V pushes iq to 13.7 uA with the planned reference and
        replica currents.
      - serious
      - IREF of 0.25 uA (MT = 20 units of MB), a replica chain of at most 0.25 uA, iq computed
        with gds at every 3.6 V corner and 0.5 uA of margin.
-     - ``sizing.check`` refuses less than 0.5 uA of margin (``tests/test_sizing.py``); the iq row on
-       the schematic and the own row ``iq_mismatch`` (40 samples at ff_3v6_cold) in
-       ``signoff run signoff/ota.toml``. After extraction both stay pending.
+     - ``sizing.check`` refuses less than 0.5 uA of margin (``tests/test_sizing.py``). After
+       extraction the iq row reads 11.17 uA at most and the own row ``iq_mismatch`` (40 samples at
+       ff_3v6_cold) 11.52 uA, in the run at 106dc2c.
    * - R4
      - In power-down the reference keeps flowing and a and b float, so ioff reaches tens of
        microamps.
@@ -83,8 +85,12 @@ of the second review of the plan, and the third what we found ourselves while bu
      - A metal strap over Rs may merge vo and vout, so the fault crashes instead of failing pm.
      - serious
      - Extract the patched copy first and draw the strap under the metal-resistor marker if the
-       ports merge.
-     - Pending ``plan:fault:rs_short_lvs``.
+       ports merge. They merged (``signoff extract`` refused the copy with a plain met2 strap), so the
+       strap's middle is rmetal2, and the patch's first lines say so.
+     - Fault ``rs_short_lvs`` is caught by LVS (the extra res_generic_m2) in the run at 106dc2c.
+       Fault ``rs_short_pm`` is not run, because Magic's resistance extraction exits with -11 on the
+       patched layout (rmetal2 and rmetal1 tried); it stands in ``signoff/pending`` as a tool row,
+       and ``tests/test_rs_short.py`` shorts Rs in the extracted netlist instead.
    * - R8
      - The SR swap test covers only the slew deck, while min(SR+, SR-) also feeds fom_ls,
        slew_ratio and together.
@@ -105,24 +111,24 @@ of the second review of the plan, and the third what we found ourselves while bu
      - serious
      - Kenh of 14 to 30 at every corner after extraction.
      - ``sizing.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
-       reads 16.7 to 23.0 by hand. With Rs shorted the schematic loop gain keeps 2.8 to 7.9
-       degrees at the 12 corners (study in ``doc/ota_rlcmfb.md``). The fault itself stays pending
-       as ``plan:fault:rs_short_pm`` until the layout exists.
+       reads 19.7 to 29.6 by hand. ``tests/test_rs_short.py`` runs the loopgain bench on the
+       extracted netlist with Rs shorted: -1.1 to 3.0 degrees over the 12 corners, so the pm row
+       fails at every corner. The fault ``rs_short_pm`` itself stands in ``signoff/pending`` (R7).
    * - R11
      - Shrinking the W/L of a triode MOS raises R and Kenh, so the kenh_low fault would pass.
      - minor
      - The patch raises the W/L of MR (a shorter L) and says so in its first lines.
-     - Pending ``plan:fault:kenh_low``.
+     - Fault ``kenh_low`` (MR1 and MR2 from L = 4 um to 0.5 um) is caught by the gain row in the run
+       at 106dc2c, under 50 dB at 10 of 12 corners.
    * - R12
      - Thick-oxide NMOS mismatch was read as 41 mV of Vgs sigma; our probe gave 2.66 mV, but the
        pair and loads still give about 5 mV of offset sigma against the 3 mV stretch row.
      - partly confirmed
      - The pair is W = 20 um per side, because a W = 40 um pair cost about 7 degrees of phase margin
        in an exploratory deck at tt (not kept); the loads are 10/2 um for area against mismatch.
-     - The stretch row offset_sigma reads 2.91 mV at tt over 40 samples in
-       ``signoff run signoff/ota.toml``. The pair alone reads 2.68 mV over 40 samples at tt after
-       extraction (stretch row pair_offset_sigma in ``signoff run signoff/primitives.toml`` at
-       7a09d00).
+     - The stretch row offset_sigma reads 2.72 mV at tt over 40 samples after extraction in the run
+       at 106dc2c. The pair alone reads 2.68 mV over 40 samples at tt after extraction (stretch row
+       pair_offset_sigma in ``signoff run signoff/primitives.toml`` at 106dc2c).
 
 .. list-table:: Second review
    :header-rows: 1
@@ -156,7 +162,57 @@ of the second review of the plan, and the third what we found ourselves while bu
      - Own row ``iq_mismatch`` in ``signoff/ota.toml`` (mean plus three sigma of 40 samples at
        ff_3v6_cold, at most 12 uA), met on the schematic at 11.76 uA after MB and MT went to
        W = 20 and 400 um at L = 8 um and the loads to L = 2 um (four runs in
-       ``doc/ota_rlcmfb.md``); pending as ``ota:spec:iq_mismatch`` until the layout exists.
+       ``doc/ota_rlcmfb.md``); 11.52 uA after extraction in the run at 106dc2c.
+
+.. list-table:: OTA layout review
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - An ``@m`` threshold probe in the mismatch deck is an ngspice error on the extracted netlist,
+       whose devices signoff renumbers, so every extracted sample is void.
+     - serious
+     - The deck reads v(xdut.nb) in every set-up to show the same draw.
+     - ``benches/mismatch.sp`` holds no ``@m`` probe (``redraw_uv`` from v(xdut.nb)); all 160
+       mismatch samples ran on the extracted netlist in the run at 106dc2c, with redraw_uv = 0.
+   * - L2
+     - MN in the shared ``mirror_nmos`` leaves ``ota_conventional`` with a stray device.
+     - serious
+     - MN in the bias array with the NMOS switches, MC1 in the supply-switch array.
+     - ``designs/bias_nmos.toml`` and ``designs/supply_pmos.toml``; ``ota_conventional`` places the
+       same ``mirror_nmos`` and passes LVS (84 devices) in the run at 106dc2c;
+       ``tests/test_arrays_match_sizing.py`` places every sized device exactly once in each OTA.
+   * - L3
+     - With MC2 shortened along with MR, kenh_low keeps the gain above the row.
+     - serious
+     - The patch shortens MR1 and MR2 only; the hand analysis predicts the patched gain.
+     - ``tests/faults/kenh_low.patch`` leaves MC2 at L = 4 um; ``sizing.kenh_low_gain`` predicts
+       43.1 to 52.1 dB; the fault is caught in the run at 106dc2c (``doc/ota_rlcmfb.md``).
+   * - L4
+     - The series switch of the replica chain has no working place, and at the top of the chain
+       MC1's source is a net of its own beside a vdd strip.
+     - serious
+     - The switch between vdd and MC1's source; the writer accepts an inner dummy between strips
+       of two nets.
+     - ``supply_pmos`` holds SCH from vdd to sr and MC1 from sr in its own row, because MC1 is
+       longer than the switches, so no inner dummy is needed there. The inner dummy parts SNB (vss)
+       from SIB (nb) in ``bias_nmos``. ``tests/test_layout_writer.py`` covers an inner dummy between
+       two nets and refuses one between strips of one net; LVS of ``ota_rlcmfb`` with the dummy in
+       the schematic, in the run at 106dc2c.
+   * - L5
+     - a and b cannot cross the wide triode array, so routes round it add 20 to 25 fF.
+     - minor
+     - No net crosses an array it does not connect to; the triode array where a and b reach it
+       straight; wiring under half of the device capacitance; Rs sized on the extracted values.
+     - The placer refuses a route that crosses an array (``tests/test_placer.py``); a and b are
+       52.1 um each. Extracted wiring 22.1 fF at a and 22.9 fF at b against 45.0 fF of device
+       and 8.6 fF of junction capacitance (``tests/test_wiring.py`` against a hand estimate);
+       ``sizing.WIRING_AB_FF`` adds it before Rs is chosen.
 
 .. list-table:: Found in our own work
    :header-rows: 1
@@ -175,9 +231,36 @@ of the second review of the plan, and the third what we found ourselves while bu
      - serious for the OTA layout
      - The array writer puts the source track between the two halves of the drains, which gives
        4.2 fF in the triode array, 1.9 fF in the pair and 0.4 fF in ``mirror_pmos`` (run at
-       7a09d00). The
-       in-array wiring on a is still about 40 fF over the three arrays, so the OTA layout counts it
-       when Rs is sized.
-     - ``tests/test_layout_writer.py`` (track order of the pair, triode and PMOS arrays); the
-       extracted netlists of ``signoff run signoff/primitives.toml``. The effect on the OTA stays
-       pending with its rows after extraction (``ota:spec:pm``).
+       7a09d00). The in-array wiring on a was still about 40 fF over the three arrays, so each
+       port's tracks now end at the side where it leaves the array, and Rs is sized on the
+       extracted wiring.
+     - ``tests/test_layout_writer.py`` (track order of the pair and PMOS arrays, c between a and b
+       in the triode array). In the OTA the tracks of a and b end at their exit side, and the
+       extracted wiring at a is 22.1 fF in all (``doc/ota_rlcmfb.md``).
+   * - P2
+     - The n-well of the triode array is on c. With MR at L = 8 um the wiring on c was 102 fF
+       after extraction, c settled slowly, and six of 40 samples at ss_2v7_cold missed 5 V/us, so
+       yield read 0.85 (run at 9ebf5f7).
+     - serious
+     - MR and MC2 at L = 4 um and W = 2 and 4 um, which halves the triode array and gives 62.2 fF
+       on c. A study on copies of the extracted netlist gave yield 1 with 0.6 of the capacitance
+       on c and 0.925 with 0.75.
+     - Yield 1 at ss_2v7_hot and ss_2v7_cold after extraction in the run at 106dc2c.
+   * - P3
+     - On 0.5 um fingers the array writer drew an mcon shorter than its rule, Magic left it out,
+       and the strips of ``supply_pmos`` were open. DRC passed.
+     - serious
+     - On fingers under 0.57 um the mcon keeps its full height over the diffusion's end.
+     - LVS of ``ota_rlcmfb`` in the run at 106dc2c.
+   * - P4
+     - The tie of a row's end dummy ran to the side of the ring given by the sign of its x, so
+       in a row aligned to the left it crossed the row's gate contacts and shorted d to vss in
+       ``mirror_nmos``.
+     - serious
+     - The first gate of a row ties left and the last ties right.
+     - LVS of both OTAs and of ``mirror_nmos`` in ``signoff run signoff/primitives.toml``.
+   * - P5
+     - ngspice refuses .noise under KLU, which the OTA's configuration sets for speed.
+     - minor
+     - The noise deck sets SPARSE 1.3 for itself.
+     - The noise row (stretch) is measured at every corner in the run at 106dc2c.
