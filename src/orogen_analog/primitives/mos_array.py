@@ -225,8 +225,8 @@ def draw(record, rules):
     for net, ys in by_net.items():
         if len(ys) < 2 or net == record.ring:
             continue
-        exit = record.exits.get(net, "both")
-        side = {"left": 0, "right": 1}.get(exit, sum(sides) % 2)
+        leaves = record.exits.get(net, "both")
+        side = {"left": 0, "right": 1}.get(leaves, sum(sides) % 2)
         step = EDGE_CLEAR + sides[side] * TRACK_PITCH
         sides[side] += 1
         x = left - step if side == 0 else right + step
@@ -241,9 +241,9 @@ def draw(record, rules):
     for (region, net), y in tracks.items():
         if net == record.ring:
             continue
-        exit = record.exits.get(net, "none")
-        x0 = span0 if exit in ("left", "both") else min(reach[y]) - pad / 2
-        x1 = span1 if exit in ("right", "both") else max(reach[y]) + pad / 2
+        leaves = record.exits.get(net, "none")
+        x0 = span0 if leaves in ("left", "both") else min(reach[y]) - pad / 2
+        x1 = span1 if leaves in ("right", "both") else max(reach[y]) + pad / 2
         ends[(region, net)] = (x0, x1)
         drawing.rect("metal2", x0, y - pad / 2, x1, y + pad / 2)
 
