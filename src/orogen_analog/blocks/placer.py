@@ -235,7 +235,7 @@ def place(plan, gds_dir):
 
     # ROUTES
     # a route is one met1 trunk with a met2 stub from each tapped array; a single tap is a stub alone
-    stubs = []       # (net, x0, x1, y)
+    stubs = []       # (net, x0, x1, y, tapped array)
     trunks = []      # (net, x, y0, y1)
     for route in plan.routes:
         ends = [_track(plan, route, tap) for tap in route.taps]
