@@ -78,8 +78,9 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 ## CI time
 
-`.ci/run` took 9 min 23 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
-clean clone of commit ccc2066 with `CI=true`, an empty HOME and the shared folder beside it. Of
-that, pytest took 123 s and the OTA's benches over 12 corners and 160 mismatch samples 307 s. The
-primitives' sign-off with its three layout faults took under a minute. The budget is 60 minutes on
-two cores, and the run is timed again whenever benches or cells are added.
+`.ci/run` took 28 min 46 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
+clean clone of commit 9863acf with `CI=true`, an empty HOME and the shared folder beside it. Of
+that, pytest took 204 s and the OTA's benches over 12 corners and 160 mismatch samples on the
+extracted netlists with wire resistance 1327 s. The OTA's four faults took 112 s. The commits after
+9863acf change documents, comments and one variable name only. The budget is 60 minutes on two
+cores, and the run is timed again whenever benches or cells are added.

@@ -191,9 +191,10 @@ For kenh_low the W/L of MR rises eightfold while MC2 keeps its size, so R and Ke
 
 | corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_hot | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 48.3 | 46.8 | 48.5 | 46.2 | 50.7 | 48.2 | 43.1 | 48.5 | 43.3 | 48.7 | 45.9 | 52.1 |
+| gain by hand (dB) | 48.3 | 46.8 | 48.5 | 46.2 | 50.7 | 48.2 | 43.1 | 48.5 | 43.3 | 48.7 | 45.9 | 52.1 |
+| gain extracted (dB) | 49.4 | 48.3 | 49.8 | 45.6 | 50.1 | 45.6 | 44.7 | 49.8 | 48.9 | 55.6 | 43.9 | 48.5 |
 
-The hand gain read 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, sf_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. The run found the row under its limit at 10 of the 12 corners.
+The hand gain read 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, sf_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. It failed there and at five more corners. The extracted row is from the fault's own run in the timed `.ci/run` at 9863acf (openloop on the patched, extracted netlist). The hand figures miss by 6.9 dB at sf_3v6_cold and by 3.6 dB at fs_3v6_cold, and at those two corners the prediction named the wrong side of the limit. We have not traced the cause of those two misses.
 
 A plain met2 strap over Rs merged vo and vout, and `signoff extract` refused the patched copy ("the ports vo and vout are shorted"), so the strap's middle is drawn as the kit's metal resistor (design review R7). LVS then fails as it must. Magic's resistance extraction, which `parasitics = "rc"` needs, exits with signal 11 on that layout, with the middle drawn as rmetal2 and as rmetal1 alike, so pm is never simulated. This stands in `signoff/pending` as a tool row. In its place `tests/test_rs_short.py` replaces Rs by a 0 V source in the extracted netlist and runs the loopgain bench on it:
 
