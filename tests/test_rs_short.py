@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 
-import pytest
 
 from orogen_analog import wiring
 
@@ -39,20 +38,14 @@ def shorted(netlist):
     return "\n".join(lines) + "\n"
 
 
-def test_shorted_rs_fails_pm_after_extraction(root):
+def test_shorted_rs_fails_pm_after_extraction(root, extracted):
     # Stands in for the fault rs_short_pm, whose patched layout Magic's resistance extraction cannot
     # read (signoff/pending): the extracted netlist with Rs shorted must miss the pm row.
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/ota.toml", "ota_rlcmfb"], cwd=root,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
     study = root / "build" / "study" / "rs_short"
     if study.exists():
         shutil.rmtree(study)
     study.mkdir(parents=True)
-    extracted = (root / "build" / "extracted" / "ota_rlcmfb.spice").read_text()
-    (study / "ota_rlcmfb.spice").write_text(shorted(extracted))
+    (study / "ota_rlcmfb.spice").write_text(shorted(extracted.read_text()))
     (study / "rs_short.toml").write_text(CONFIG.format(netlist="build/study/rs_short/{cell}.spice"))
 
     run = subprocess.run(["signoff", "sim", "build/study/rs_short/rs_short.toml", "loopgain", "--schematic"],

@@ -1,6 +1,3 @@
-import shutil
-import subprocess
-
 import pytest
 
 from orogen_analog import pdk, wiring
@@ -28,17 +25,6 @@ def test_bad_netlist_fails(cases, case, message):
 def test_command_fails_on_a_net_without_capacitance(cases, capsys):
     assert wiring.main([str(cases / "wiring" / "two_nets.spice"), "a", "vout"]) == 1
     assert "no capacitance on vout" in capsys.readouterr().err
-
-
-@pytest.fixture(scope="module")
-def extracted(root):
-    # the netlist that signoff simulates, from the GDS that make build wrote
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/ota.toml", "ota_rlcmfb"], cwd=root,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return root / "build" / "extracted" / "ota_rlcmfb.spice"
 
 
 @pytest.fixture(scope="module")
