@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 
-
 from orogen_analog import wiring
 
 CONFIG = """include = "signoff/ota.limits.toml"
