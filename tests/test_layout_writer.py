@@ -66,6 +66,37 @@ def test_shared_strip_with_two_sources(root):
         mos_array.draw(array, pdk.rules(array.kit))
 
 
+@pytest.mark.parametrize("change, message", [
+    ({"exits": {"a": "up"}}, "exit of a is 'up', not left or right"),
+    ({"exits": {"x": "left"}}, "exit given for 'x', which is not a port off the ring"),
+    ({"exits": {"vss": "left"}}, "exit given for 'vss', which is not a port off the ring"),
+    ({"exits": "left"}, "exits must be a table of port = side"),
+])
+def test_bad_exit_is_refused(root, change, message):
+    data = record.tomllib.loads((root / "designs" / "pair_nmos.toml").read_text())
+    data.update(change)
+    with pytest.raises(record.RecordError, match=re.escape(message)):
+        record.parse(data)
+
+
+def test_bad_row_alignment_is_refused(root):
+    data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
+    data["row"][1]["align"] = "middle"
+    with pytest.raises(record.RecordError, match="align is left, centre or right, not 'middle'"):
+        record.parse(data)
+
+
+def test_aligned_row_and_exits_shorten_the_tracks(root):
+    # M5 and M6 sit at the left end of mirror_nmos, so d and vo end near it instead of running 374 um
+    array = record.load(root / "designs" / "mirror_nmos.toml")
+    drawing = mos_array.draw(array, pdk.rules(array.kit))
+    left = min(x0 for tracks in drawing.tracks.values() for (_, x0, _) in tracks)
+    for net in ("d", "vo"):
+        for _, x0, x1 in drawing.tracks[net]:
+            assert x0 == pytest.approx(left, abs=1.0) and x1 - x0 < 20, net
+    assert all(x1 - x0 > 300 for (_, x0, x1) in drawing.tracks["t"])
+
+
 def test_inner_dummy_between_one_net_is_refused(cases):
     array = record.load(cases / "pattern_inner_dummy.toml")
     with pytest.raises(LayoutError, match="inner dummy between two strips of t"):
