@@ -81,3 +81,10 @@ def test_named_row_without_values_is_refused(here):
     specs = shifts.select(shifts.read_specs([here / "limits.toml"]), ["offset_sigma"])
     with pytest.raises(shifts.ShiftError, match="schematic.csv: no value for row offset_sigma"):
         shifts.table(shifts.read_values(here / "schematic.csv"), shifts.read_values(here / "ss_worst.csv"), specs)
+
+
+def test_swapped_files_fail(here, capsys):
+    code = shifts.main(["--schematic", str(here / "ss_worst.csv"), "--extracted", str(here / "schematic.csv"),
+                        "--limits", str(here / "limits.toml")])
+    assert code == 1
+    assert "a value of the layout netlist, not of the schematic" in capsys.readouterr().err

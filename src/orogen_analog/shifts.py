@@ -67,7 +67,8 @@ class Shift:
 
 # READING
 
-def read_values(path):
+def read_values(path, netlist=None):
+    """Values by row and corner; with netlist given, every line must come from that netlist."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -84,7 +85,9 @@ def read_values(path):
             where = f"{path} line {reader.line_num}"
             if len(fields) != len(HEADER):
                 raise ShiftError(f"{where}: {len(fields)} fields, not {len(HEADER)}")
-            row, place, number = fields[:3]
+            row, place, number, _, source = fields
+            if netlist is not None and source != netlist:
+                raise ShiftError(f"{where}: a value of the {source} netlist, not of the {netlist}")
             corner = place.split(",")[0].strip()
             if not row or not corner:
                 raise ShiftError(f"{where}: no row or no corner")
@@ -209,7 +212,7 @@ def main(argv=None):
             if not all(names):
                 raise ShiftError(f"--rows {arguments.rows!r} holds an empty name")
         specs = select(read_specs(arguments.limits), names)
-        shifts = table(read_values(arguments.schematic), read_values(arguments.extracted), specs)
+        shifts = table(read_values(arguments.schematic, "schematic"), read_values(arguments.extracted, "layout"), specs)
     except ShiftError as error:
         print(f"shifts: {error}", file=sys.stderr)
         return 1
