@@ -22,6 +22,11 @@ def test_bad_netlist_fails(cases, case, message):
         wiring.capacitances(cases / "wiring" / case)
 
 
+def test_device_without_drain_area_fails(cases):
+    with pytest.raises(wiring.WiringError, match="X0 has no ad or pd"):
+        wiring.extracted_drains(cases / "wiring" / "no_drain_area.spice", "a")
+
+
 def test_command_fails_on_a_net_without_capacitance(cases, capsys):
     assert wiring.main([str(cases / "wiring" / "two_nets.spice"), "a", "vout"]) == 1
     assert "no capacitance on vout" in capsys.readouterr().err

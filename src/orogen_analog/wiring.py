@@ -42,7 +42,7 @@ def capacitances(path):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise WiringError(f"{path}: no .subckt line, not an extracted netlist")
     for number, line in enumerate(lines, start=1):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         where = f"{path}:{number}"
@@ -110,8 +110,11 @@ def extracted_drains(path, net):
             continue
         values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         for node, area, perimeter in ((fields[1], "ad", "pd"), (fields[3], "as", "ps")):
-            if base(node) == net:
-                found.append((kind, float(values[area]), float(values[perimeter])))
+            if base(node) != net:
+                continue
+            if area not in values or perimeter not in values:
+                raise WiringError(f"{path}: {fields[0]} has no {area} or {perimeter}")
+            found.append((kind, float(values[area]), float(values[perimeter])))
     return found
 
 
