@@ -50,11 +50,11 @@ def test_extracted_wiring_against_hand_estimate(extracted, placed, net):
 
 
 @pytest.mark.parametrize("net", ["a", "b"])
-def test_extracted_drains_are_the_drawn_strips(root, extracted, placed, net):
+def test_extracted_drains_are_the_drawn_strips(extracted, placed, net):
     plan, _ = placed
     rules = pdk.rules(plan.kit)
     strip = rules.snap(rules["licon.1"] + 2 * mos_array.CONTACT_GAP)
-    drawn = wiring.drawn_drains(root, plan, net, strip)
+    drawn = wiring.drawn_drains(plan, net, strip)
     found = wiring.extracted_drains(extracted, net)
     for index in (1, 2):
         assert sum(side[index] for side in found) == pytest.approx(sum(side[index] for side in drawn), rel=0.01)

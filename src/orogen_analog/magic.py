@@ -63,9 +63,8 @@ class Drawing:
 
     def tcl(self, cell, gds_path):
         lines = ["drc off", "snap internal"]
-        for name in dict.fromkeys(instance[0] for instance in self.instances):
-            gds = next(path for (other, path, _, _) in self.instances if other == name)
-            lines.append(f"gds read {gds.resolve()}")
+        sources = {name: path for name, path, _, _ in self.instances}
+        lines += [f"gds read {path.resolve()}" for path in sources.values()]
         lines += [f"cellname rename (UNNAMED) {cell}", f"load {cell}"]
         for name, _, x, y in self.instances:
             lines += [self._box(x, y, x, y), f"getcell {name} child 0 0"]

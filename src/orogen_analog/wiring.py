@@ -5,8 +5,6 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from . import record
-
 SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}       # to fF, by SPICE suffix
 VALUE = re.compile(r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([afp]?)$", re.IGNORECASE)
 
@@ -82,14 +80,13 @@ def hand_wire(placement, plan, net):
     return (ground + sidewall) / 1000
 
 
-def drawn_drains(root, plan, net, strip_w):
+def drawn_drains(plan, net, strip_w):
     """(kind, um2, um) of the drain strips on a net: one strip a unit, shared by its two fingers."""
     found = []
     for array in plan.arrays.values():
-        data = record.read_toml(root / "designs" / f"{array.cell}.toml", "array record", WiringError)
-        if data.get("kind") not in JUNCTION:
+        cells = array.record
+        if cells.kind not in JUNCTION:
             continue
-        cells = record.parse(data, array.cell)
         for device in cells.devices.values():
             if array.top(device.drain) == net:
                 found.append((cells.kind, device.units * strip_w * device.finger_w,

@@ -37,12 +37,16 @@ class Array:
     x: float
     y: float
     nets: dict              # array port -> top net
-    ring: str               # top net of the ring
+    record: object          # record.ArrayRecord or poly_resistor.ResistorRecord
     drawing: Drawing
     box: tuple = None       # in top coordinates
 
     def top(self, port):
         return self.nets.get(port, port)
+
+    @property
+    def ring(self):
+        return self.top(self.record.ring)
 
 
 @dataclass(frozen=True)
@@ -54,7 +58,6 @@ class Floorplan:
     space: float
     arrays: dict
     routes: tuple
-    root: Path
 
 
 @dataclass
@@ -70,17 +73,15 @@ def _need(table, key, kind, where):
     return record.need(table, key, kind, where, FloorplanError)
 
 
-def _array_drawing(root, cell):
+def _array(root, cell):
+    """The record of an array and its drawing."""
     source = root / "designs" / f"{cell}.toml"
     data = record.read_toml(source, "array record", FloorplanError)
-    rules = pdk.rules(data.get("kit", ""))
     if data.get("kind") == "res_high_po":
-        return poly_resistor.draw(poly_resistor.parse(data, str(source)), rules)
-    return mos_array.draw(record.parse(data, str(source)), rules)
-
-
-def _ring_net(root, cell):
-    return record.read_toml(root / "designs" / f"{cell}.toml", "array record", FloorplanError)["ring"]
+        strips = poly_resistor.parse(data, str(source))
+        return strips, poly_resistor.draw(strips, pdk.rules(strips.kit))
+    array = record.parse(data, str(source))
+    return array, mos_array.draw(array, pdk.rules(array.kit))
 
 
 def parse(data, root, where="floorplan"):
@@ -103,10 +104,7 @@ def parse(data, root, where="floorplan"):
         at = _need(entry, "at", list, here)
         if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
             raise FloorplanError(f"{here}: at is [x, y] in um")
-        nets = entry.get("nets", {})
-        drawing = _array_drawing(root, name)
-        ring = _ring_net(root, name)
-        arrays[name] = Array(name, float(at[0]), float(at[1]), dict(nets), nets.get(ring, ring), drawing)
+        arrays[name] = Array(name, float(at[0]), float(at[1]), dict(entry.get("nets", {})), *_array(root, name))
 
     routes = []
     for index, entry in enumerate(_need(data, "route", list, where)):
@@ -124,7 +122,7 @@ def parse(data, root, where="floorplan"):
         if not taps:
             raise FloorplanError(f"{here} ({net}): a route has at least one tap")
         routes.append(Route(net, trunk, tuple(taps)))
-    return Floorplan(cell, kit, schematic.ports, supplies, space, arrays, tuple(routes), root)
+    return Floorplan(cell, kit, schematic.ports, supplies, space, arrays, tuple(routes))
 
 
 def load(path, root):
@@ -340,18 +338,15 @@ def place(plan, gds_dir):
 # SCHEMATIC DUMMIES
 def dummy_lines(plan):
     """Netlist lines of every dummy in the placed arrays, on the top cell's nets."""
-    root = plan.root
     lines = []
     for array in plan.arrays.values():
-        data = record.read_toml(root / "designs" / f"{array.cell}.toml", "array record", FloorplanError)
-        if data.get("kind") == "res_high_po":
-            strips = poly_resistor.parse(data, array.cell)
+        if isinstance(array.record, poly_resistor.ResistorRecord):
+            strips = array.record
             size = f"W={strips.w:g} L={strips.l:g}"
-            ring = array.top(strips.ring)
             for k in (1, 2):
-                lines.append(f"X{strips.name}D_{k} {ring} {ring} {ring} {strips.model} {size}")
+                lines.append(f"X{strips.name}D_{k} {array.ring} {array.ring} {array.ring} {strips.model} {size}")
             continue
-        cells = record.parse(data, array.cell)
+        cells = array.record
         for row_index, row in enumerate(cells.rows):
             count = 0
             for index, code in enumerate(row.pattern):
