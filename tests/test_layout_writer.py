@@ -12,7 +12,7 @@ BAD_RECORDS = [
     ("pattern_lowercase.toml", "garbled pattern 'DAbBAD'"),
     ("pattern_no_dummies.toml", "garbled pattern 'ABBA'"),
     ("pattern_double_dummy.toml", "garbled pattern 'DABDDBAD'"),
-    ("pattern_three_rows.toml", "one or two rows, not 3"),
+    ("pattern_seven_rows.toml", "one to 6 rows, not 7"),
     ("pattern_unknown_device.toml", "names device C"),
     ("unknown_net.toml", "unknown net 'x'"),
     ("wider_than_row.toml", "wider than its row of 4 um"),
@@ -87,14 +87,14 @@ def test_bad_row_alignment_is_refused(root):
 
 
 def test_aligned_row_and_exits_shorten_the_tracks(root):
-    # M5 and M6 sit at the left end of mirror_nmos, so d and vo end near it instead of running 374 um
+    # M5 and M6 sit at the left end of mirror_nmos, so d and vo end near it instead of running 140 um
     array = record.load(root / "designs" / "mirror_nmos.toml")
     drawing = mos_array.draw(array, pdk.rules(array.kit))
     left = min(x0 for tracks in drawing.tracks.values() for (_, x0, _) in tracks)
     for net in ("d", "vo"):
         for _, x0, x1 in drawing.tracks[net]:
             assert x0 == pytest.approx(left, abs=1.0) and x1 - x0 < 20, net
-    assert all(x1 - x0 > 300 for (_, x0, x1) in drawing.tracks["t"])
+    assert all(x1 - x0 > 100 for (_, x0, x1) in drawing.tracks["t"])
 
 
 def test_inner_dummy_between_one_net_is_refused(cases):
@@ -128,10 +128,10 @@ def test_pair_has_dummies_at_both_ends(root):
 
 def test_top_level_sizes_are_the_default_of_each_row(root):
     data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
-    del data["row"][1]["l"]
+    del data["row"][0]["l"]
     data["l"] = 1.5
     array = record.parse(data)
-    assert [row.l for row in array.rows] == [8.0, 1.5]
+    assert [row.l for row in array.rows] == [1.5, 8.0, 8.0, 8.0]
     assert array.device_at("E").l == 1.5
     assert array.device_at("T").l == 8.0
 
@@ -140,14 +140,17 @@ def test_mirror_rows_are_drawn_at_their_own_sizes(root):
     array = record.load(root / "designs" / "mirror_nmos.toml")
     drawing = mos_array.draw(array, pdk.rules(array.kit))
     gates = [r for r in drawing.rects if r[0] == "mvnmos"]
-    bottom = min(r[2] for r in gates)
-    rows = [[r for r in gates if r[2] == bottom], [r for r in gates if r[2] != bottom]]
+    bottoms = sorted({r[2] for r in gates})
+    rows = [[r for r in gates if r[2] == bottom] for bottom in bottoms]
     # a dummy finger at each end and two fingers a unit
-    assert [len(row) for row in rows] == [2 + 2 * 21, 2 + 2 * 4]
-    for row, (length, width) in zip(rows, [(8.0, 10.0), (1.0, 2.5)]):
+    assert [len(row) for row in rows] == [2 + 2 * 4, 2 + 2 * 7, 2 + 2 * 7, 2 + 2 * 7]
+    for row, (length, width) in zip(rows, [(1.0, 2.5)] + [(8.0, 10.0)] * 3):
         assert {round(r[3] - r[1], 6) for r in row} == {length}
         assert {round(r[4] - r[2], 6) for r in row} == {width}
-    assert min(r[2] for r in rows[1]) > max(r[4] for r in rows[0])
+    for lower, upper in zip(rows, rows[1:]):
+        assert min(r[2] for r in upper) > max(r[4] for r in lower)
+    # the three rows of MB and MT lie at one pitch
+    assert bottoms[2] - bottoms[1] == pytest.approx(bottoms[3] - bottoms[2], abs=1e-6)
     # each strip contact lies within the diffusion of its own row
     contacts = [r for r in drawing.rects if r[0] == "mvndc"]
     for row in rows:
@@ -155,6 +158,41 @@ def test_mirror_rows_are_drawn_at_their_own_sizes(root):
         inside = [r for r in contacts if y0 < r[2] and r[4] < y1]
         assert len(inside) == len(row) + 1
     assert len(contacts) == sum(len(row) + 1 for row in rows)
+
+
+def _mirror_with_rows(root, patterns):
+    data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
+    for table, pattern in zip(data["row"][1:], patterns):
+        table["pattern"] = pattern
+    return record.parse(data)
+
+
+@pytest.mark.parametrize("patterns, device", [
+    (["DTTTTTTTD", "DTTBTTTTD", "DTTTTTTTD"], "MB"),            # MB one unit left of the middle
+    (["DTTTTTTTTD", "DTTTBTTTD", "DTTTTTTD"], "MT"),           # eight units above MB and six below
+])
+def test_common_centroid_off_centre_is_refused(root, patterns, device):
+    array = _mirror_with_rows(root, patterns)
+    with pytest.raises(LayoutError, match=f"the units of {device} are centred"):
+        mos_array.draw(array, pdk.rules(array.kit))
+
+
+def test_common_centroid_in_both_orders_is_drawn(root):
+    # MT's rows swapped top for bottom keep the centroid
+    array = _mirror_with_rows(root, ["DTTTTTTTD", "DTTTBTTTD", "DTTTTTTTD"][::-1])
+    mos_array.draw(array, pdk.rules(array.kit))
+
+
+@pytest.mark.parametrize("centroid, message", [
+    (["X"], "centroid names device 'X', which is not in the record"),
+    (["B", "B"], "centroid names a device twice"),
+    ("BT", "centroid must be a list of device codes"),
+])
+def test_bad_centroid_is_refused(root, centroid, message):
+    data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
+    data["centroid"] = centroid
+    with pytest.raises(record.RecordError, match=re.escape(message)):
+        record.parse(data)
 
 
 def test_bad_record_draws_nothing(tmp_path, root, cases):

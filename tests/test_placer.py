@@ -12,7 +12,7 @@ BAD_FLOORPLANS = [
     ("tap_without_net.toml", "route of net b taps mirror_nmos, which has no port on b"),
     ("unrouted.toml", "net d is left unrouted between mirror_nmos and mirror_pmos_diode"),
     ("trunks_meet.toml", "nets t and vo meet on met1 at x = -36.00"),
-    ("stubs_meet.toml", "nets vo and d meet on met2 at y = 58.92"),
+    ("stubs_meet.toml", "nets vo and d meet on met2 at y = 6.30"),
     ("stub_crosses_array.toml", "route of net b from pair_nmos crosses array mirror_pmos_diode"),
     ("trunk_crosses_array.toml", "trunk of net d crosses array poly_resistor"),
     ("trunk_inside_array.toml", "trunk of net a at x = -5 is not left of pair_nmos"),
@@ -68,8 +68,8 @@ def test_schematic_lists_the_dummies_of_the_placed_arrays(root):
     plan = placer.load(root / "designs" / "ota_conventional_floorplan.toml", root)
     lines = placer.dummy_lines(plan)
     # mirror_nmos has its nb on ibias in ota_conventional
-    assert "XD_mirror_nmos_0_1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8" in lines
-    assert len(lines) == 4 + 4 + 2
+    assert "XD_mirror_nmos_1_1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8" in lines
+    assert len(lines) == 8 + 4 + 2
     netlist = (root / "cells" / "ota_conventional.spice").read_text()
     for line in lines:
         assert line in netlist

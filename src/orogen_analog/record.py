@@ -7,6 +7,7 @@ from pathlib import Path
 from . import pdk
 
 DUMMY = "D"
+MAX_ROWS = 6
 
 
 class RecordError(ValueError):
@@ -48,6 +49,7 @@ class ArrayRecord:
     rows: tuple
     devices: dict
     exits: dict
+    centroid: tuple = ()    # device codes that share one centre in two dimensions
 
     @property
     def model(self):
@@ -150,7 +152,20 @@ def parse(data, where="record"):
                 f"{here} ({device.name}) needs {per_finger:g} um a finger, narrower than its row of {device.finger_w:g} um")
         devices[code] = device
     exits = _exits(data, ports, ring, where)
-    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, rows, devices, exits)
+    centroid = _centroid(data, devices, where)
+    return ArrayRecord(cell, kit, kind, ports, nets, ring, off, bulk, rows, devices, exits, centroid)
+
+
+def _centroid(data, devices, where):
+    codes = data.get("centroid", [])
+    if not isinstance(codes, list) or not all(isinstance(code, str) for code in codes):
+        raise RecordError(f"{where}: centroid must be a list of device codes")
+    for code in codes:
+        if code not in devices:
+            raise RecordError(f"{where}: centroid names device {code!r}, which is not in the record")
+    if len(set(codes)) != len(codes):
+        raise RecordError(f"{where}: centroid names a device twice")
+    return tuple(codes)
 
 
 def _exits(data, ports, ring, where):
@@ -176,8 +191,8 @@ def _rows(data, rules, where):
             raise RecordError(f"{where}: each [[row]] is a table with pattern, l and finger_w")
     else:
         tables = [{"pattern": pattern} for pattern in need(data, "rows", list, where)]
-    if not 1 <= len(tables) <= 2:
-        raise RecordError(f"{where}: an array has one or two rows, not {len(tables)}")
+    if not 1 <= len(tables) <= MAX_ROWS:
+        raise RecordError(f"{where}: an array has one to {MAX_ROWS} rows, not {len(tables)}")
 
     rows = []
     for index, table in enumerate(tables):

@@ -33,3 +33,14 @@ def draw_ring(drawing, rules, kind, x0, y0, x1, y1):
         drawing.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     label_box = (outer[0], (y0 + y1) / 2 - width / 2, x0, (y0 + y1) / 2 + width / 2)
     return Ring((x0, y0, x1, y1), outer, x0 - width / 2, x1 + width / 2, label_box)
+
+
+def draw_strip(drawing, rules, kind, ring, y):
+    """A tap strip across the inside of the ring at height y, joined to the ring at both ends."""
+    tap, contact = TAP[kind]
+    enclosure = rules["licon.7"]
+    half = rules.snap(rules["licon.1"] + 2 * enclosure) / 2
+    x0, x1 = ring.inner[0], ring.inner[2]
+    for layer in (tap, "locali"):
+        drawing.rect(layer, x0, y - half, x1, y + half)
+    drawing.rect(contact, x0 + enclosure, y - half + enclosure, x1 - enclosure, y + half - enclosure)

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..magic import Drawing, LayoutError, check_margins
 from ..record import DUMMY
-from .guard_ring import draw_ring
+from .guard_ring import draw_ring, draw_strip
 
 LAYERS = {
     "nmos": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndc"},
@@ -19,6 +19,8 @@ TRACK_PITCH = 0.70
 TRACK_CLEAR = 0.80      # diffusion edge to the first track centre
 EDGE_CLEAR = 0.80       # array edge to the first edge column
 RING_CLEAR = 0.60       # routing to the inner edge of the guard ring (difftap.15b)
+CENTROID_TOLERANCE = 0.01
+STRIP_CLEAR = 0.30      # gate bar to a tap strip between rows
 
 
 @dataclass(frozen=True)
@@ -60,6 +62,7 @@ class Row:
     fingers: list = field(default_factory=list)     # (x0, x1)
     strips: list = field(default_factory=list)      # (x0, x1, net)
     gates: list = field(default_factory=list)       # (x_centre, x0, x1, net, None or "end" or "inner")
+    units: list = field(default_factory=list)       # (device code, x0, x1)
 
 
 def _row(record, pattern, length, strip_w, snap):
@@ -85,6 +88,7 @@ def _row(record, pattern, length, strip_w, snap):
         second = first + pitch
         row.fingers += [(first, first + length), (second, second + length)]
         row.gates.append(((first + length + second) / 2, first, second + length, device.gate, None))
+        row.units.append((code, first, second + length))
         for position, net in ((k, device.source), (k + 1, device.drain), (k + 2, device.source)):
             if nets[position] not in (None, net):
                 raise LayoutError(
@@ -116,7 +120,31 @@ def _align(rows, aligns):
         shift = left - row.strips[0][0] if align == "left" else right - row.strips[-1][1]
         row.fingers = [(x0 + shift, x1 + shift) for x0, x1 in row.fingers]
         row.strips = [(x0 + shift, x1 + shift, net) for x0, x1, net in row.strips]
+        row.units = [(code, x0 + shift, x1 + shift) for code, x0, x1 in row.units]
         row.gates = [(xc + shift, x0 + shift, x1 + shift, net, dummy) for xc, x0, x1, net, dummy in row.gates]
+
+
+def _check_centroid(record, rows, widths, ymap):
+    """Refuse a device of record.centroid whose units are not centred on the box of all their units."""
+    if not record.centroid:
+        return
+    places = {code: [] for code in record.centroid}
+    box = []
+    for index, row in enumerate(rows):
+        y0, y1 = sorted((ymap(index, 0.0), ymap(index, widths[index])))
+        for code, x0, x1 in row.units:
+            if code in places:
+                places[code].append(((x0 + x1) / 2, (y0 + y1) / 2))
+                box.append((x0, y0, x1, y1))
+    centre = ((min(b[0] for b in box) + max(b[2] for b in box)) / 2,
+              (min(b[1] for b in box) + max(b[3] for b in box)) / 2)
+    for code, points in places.items():
+        x = sum(p[0] for p in points) / len(points)
+        y = sum(p[1] for p in points) / len(points)
+        if abs(x - centre[0]) > CENTROID_TOLERANCE or abs(y - centre[1]) > CENTROID_TOLERANCE:
+            raise LayoutError(
+                f"{record.cell}: the units of {record.devices[code].name} are centred {x - centre[0]:.3f} um across "
+                f"and {y - centre[1]:.3f} um up from the centre of the common centroid")
 
 
 def _ordered(nets):
@@ -144,31 +172,56 @@ def draw(record, rules):
     _align(rows, [row.align for row in record.rows])
 
     # TRACK REGIONS
-    # Row 0 has its gates below and its strips above, and row 1 is its mirror image above it.
-    # Each row has its own strip tracks, so that the drain columns of the two rows never cross.
-    # The rows may differ in finger width, so each row's tracks are counted from its own diffusion.
+    # Rows alternate: an even row has its gates below and its strips above, an odd row is its mirror
+    # image, so each region between two rows holds the strip tracks or the gate tracks of both. A row's
+    # own tracks lie nearest to it, so that the columns of the two rows never cross, and each row's
+    # tracks are counted from its own diffusion, because the rows may differ in finger width.
     gate_nets = []
     for row in rows:
         nets = [net for (_, _, _, net, dummy) in row.gates if not (dummy == "end" and net == record.ring)]
         gate_nets.append(_ordered(nets))
     strip_nets = [_strip_tracks(record, row) for row in rows]
+    gate_clear = GATE_EXT + BAR + TRACK_CLEAR
+    local_tracks = {}  # (region, net) -> (row, y from the row's diffusion edge)
+    for index in range(len(rows)):
+        gates = {(f"gate{index}", net): (index, -(gate_clear + k * TRACK_PITCH)) for k, net in enumerate(gate_nets[index])}
+        strips = {(f"strip{index}", net): (index, widths[index] + TRACK_CLEAR + k * TRACK_PITCH)
+                  for k, net in enumerate(strip_nets[index])}
+        # from the bottom of the array up
+        for part in ((gates, strips) if index % 2 == 0 else (strips, gates)):
+            local_tracks.update(part)
 
-    tracks = {}        # (region, net) -> y
-    for k, net in enumerate(gate_nets[0]):
-        tracks[("gate0", net)] = -(GATE_EXT + BAR + TRACK_CLEAR + k * TRACK_PITCH)
-    for k, net in enumerate(strip_nets[0]):
-        tracks[("strip0", net)] = widths[0] + TRACK_CLEAR + k * TRACK_PITCH
-    flip = None
-    if len(rows) == 2:
-        top0 = widths[0] + TRACK_CLEAR + (len(strip_nets[0]) - 1) * TRACK_PITCH
-        flip = top0 + TRACK_PITCH + (len(strip_nets[1]) - 1) * TRACK_PITCH + TRACK_CLEAR + widths[1]    # y -> flip - y
-        for k, net in enumerate(strip_nets[1]):
-            tracks[("strip1", net)] = flip - (widths[1] + TRACK_CLEAR + k * TRACK_PITCH)
-        for k, net in enumerate(gate_nets[1]):
-            tracks[("gate1", net)] = flip + GATE_EXT + BAR + TRACK_CLEAR + k * TRACK_PITCH
+    # gaps between the diffusions of neighbouring rows; rows of a common centroid are spaced alike
+    gaps = []
+    for index in range(len(rows) - 1):
+        if index % 2 == 0:
+            count = len(strip_nets[index]) + len(strip_nets[index + 1])
+            gaps.append(2 * TRACK_CLEAR + (count - 1) * TRACK_PITCH)
+        else:
+            count = max(len(gate_nets[index]) + len(gate_nets[index + 1]), 1)
+            gaps.append(2 * gate_clear + (count - 1) * TRACK_PITCH)
+    matched = [any(code in row.pattern for code in record.centroid) for row in record.rows]
+    inside = [index for index in range(len(gaps)) if matched[index] and matched[index + 1]]
+    if inside:
+        widest = max(gaps[index] for index in inside)
+        for index in inside:
+            gaps[index] = widest
+
+    bases = [0.0]      # diffusion bottom of an even row, diffusion top of an odd one
+    for index, gap in enumerate(gaps):
+        if index % 2 == 0:
+            bases.append(bases[-1] + widths[index] + gap + widths[index + 1])
+        else:
+            bases.append(bases[-1] + gap)
 
     def ymap(index, y):
-        return y if index == 0 else flip - y
+        return bases[index] + (y if index % 2 == 0 else -y)
+
+    def local(index, y):
+        return y - bases[index] if index % 2 == 0 else bases[index] - y
+
+    tracks = {key: ymap(index, y) for key, (index, y) in local_tracks.items()}
+    _check_centroid(record, rows, widths, ymap)
 
     drawing = Drawing(rules)
 
@@ -199,7 +252,7 @@ def draw(record, rules):
             # on a finger narrower than two mcon ends and a contact, the mcon keeps its full height
             rect(index, "viali", xc - half, MCON_END, xc + half, max(w - MCON_END, MCON_END + contact))
             track = tracks[(f"strip{index}", net)]
-            rect(index, "metal1", xc - dims.met1_half, dims.met1_end, xc + dims.met1_half, ymap(index, track))
+            rect(index, "metal1", xc - dims.met1_half, dims.met1_end, xc + dims.met1_half, local(index, track))
             landing(xc, track)
         for xc, x0, x1, net, dummy in row.gates:
             half = contact / 2
@@ -210,7 +263,7 @@ def draw(record, rules):
             if dummy == "end" and net == record.ring:
                 continue
             rect(index, "viali", xc - half, top - contact, xc + half, top)
-            track = ymap(index, tracks[(gate_region, net)])
+            track = local(index, tracks[(gate_region, net)])
             rect(index, "metal1", xc - pad / 2, top + rules["met1.5"], xc + pad / 2, track)
             landing(xc, tracks[(gate_region, net)])
 
@@ -251,6 +304,14 @@ def draw(record, rules):
     x0, y0, x1, y1 = drawing.bbox()
     inner = (min(x0, span0) - RING_CLEAR, y0 - RING_CLEAR, max(x1, span1) + RING_CLEAR, y1 + RING_CLEAR)
     ring = draw_ring(drawing, rules, record.kind, *inner)
+
+    # TAP STRIPS
+    # A middle row lies further from the ring than rule LU.2 allows, so a tap strip joined to the ring
+    # runs across the middle of every gate region between two rows, clear of the gate bars.
+    for index in range(1, len(rows) - 1, 2):
+        if gaps[index] < 2 * (GATE_EXT + BAR + STRIP_CLEAR) + dims.pad:
+            raise LayoutError(f"{record.cell}: the gate region above row {index} has no room for a tap strip")
+        draw_strip(drawing, rules, record.kind, ring, (bases[index] + bases[index + 1]) / 2)
 
     # RING NET TRACKS AND DUMMY TIES
     for (region, net), y in tracks.items():

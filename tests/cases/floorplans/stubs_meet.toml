@@ -1,4 +1,4 @@
-# Rs is moved up, so that its stub of vo meets the stub of d from the PMOS array.
+# Rs is moved up, so that its stub of vo meets the stub of d from mirror_nmos.
 # Copy of designs/ota_rlcmfb_floorplan.toml with one change, for tests/test_placer.py.
 cell = "ota_rlcmfb"
 kit = "sky130"
@@ -6,66 +6,72 @@ circuit = "designs/ota_rlcmfb.toml"
 supplies = ["vdd", "vss"]
 space = 3.0
 
+# ARRAYS
 [[array]]
 cell = "mirror_nmos"
-at = [153.0, 3.0]
+at = [31.5, 3.0]
 
 [[array]]
 cell = "pair_nmos"
-at = [0.0, 29.7]
+at = [0.0, 57.8]
 
 [[array]]
 cell = "mirror_pmos"
-at = [0.0, 50.7]
+at = [0.0, 78.8]
 
 [[array]]
 cell = "triode_resistor"
-at = [0.0, 67.0]
+at = [0.0, 95.1]
 
 [[array]]
 cell = "poly_resistor"
-at = [-46.0, 60.0]
+at = [-48.5, 7.38]
 
 [[array]]
 cell = "bias_nmos"
-at = [80.0, 29.7]
+at = [63.0, 57.8]
 
 [[array]]
 cell = "replica_pmos"
-at = [75.0, 65.0]
+at = [53.3, 93.1]
 
 [[array]]
 cell = "supply_pmos"
-at = [55.0, 80.6]
+at = [31.2, 96.1]
 
+# A AND B
+# Mirrored about the axis. The trunk of b sits 0.465 um nearer the axis, because the pair has one more
+# edge column on its left and b's track in the triode array lies 0.7 um higher than a's.
 [[route]]
 net = "a"
-trunk = -31.0
+trunk = -16.5
 taps = ["pair_nmos left 0", "mirror_pmos left 1", "triode_resistor left 0"]
 
 [[route]]
 net = "b"
-trunk = 31.0
+trunk = 16.035
 taps = ["pair_nmos right 0", "mirror_pmos right 1", "triode_resistor right 0"]
 
+# LEFT CHANNEL
+# t runs nearest the arrays and d furthest out, so that only d crosses vo, at the M5/M6 row.
 [[route]]
 net = "t"
-trunk = -36.0
+trunk = -40.0
 taps = ["mirror_nmos left", "pair_nmos left 1"]
 
 [[route]]
 net = "vo"
-trunk = -37.4
+trunk = -41.4
 taps = ["mirror_nmos left", "mirror_pmos left", "poly_resistor right 0"]
 
 [[route]]
 net = "d"
-trunk = -38.8
-taps = ["mirror_nmos left", "mirror_pmos left"]
+trunk = -42.8
+taps = ["mirror_nmos left 1", "mirror_pmos left"]
 
 [[route]]
 net = "vout"
-trunk = -52.0
+trunk = -54.0
 taps = ["poly_resistor left"]
 
 [[route]]
@@ -78,42 +84,44 @@ net = "inn"
 trunk = 14.0
 taps = ["pair_nmos right"]
 
+# RIGHT CHANNEL
 [[route]]
 net = "c"
-trunk = 33.0
+trunk = 17.4
 taps = ["mirror_pmos right", "triode_resistor right", "supply_pmos left"]
 
 [[route]]
 net = "d"
-trunk = 34.4
+trunk = 18.8
 taps = ["mirror_pmos right", "bias_nmos left"]
 
 [[route]]
 net = "vbr"
-trunk = 35.8
+trunk = 20.2
 taps = ["triode_resistor right", "replica_pmos left", "bias_nmos left"]
 
 [[route]]
 net = "en"
-trunk = 37.2
+trunk = 21.6
 taps = ["supply_pmos left", "bias_nmos left"]
 
 [[route]]
 net = "en_b"
-trunk = 38.6
+trunk = 23.0
 taps = ["supply_pmos left", "bias_nmos left 1"]
 
+# the replica sits lower than the supply switches, so that its vbr stub passes beneath them
 [[route]]
 net = "cr"
-trunk = 105.0
-taps = ["supply_pmos right", "replica_pmos right"]
+trunk = 40.25
+taps = ["supply_pmos right", "replica_pmos left"]
 
 [[route]]
 net = "nb"
-trunk = 345.0
+trunk = 101.7
 taps = ["bias_nmos right 1", "mirror_nmos right"]
 
 [[route]]
 net = "ibias"
-trunk = 120.0
+trunk = 100.3
 taps = ["bias_nmos right"]

@@ -1,5 +1,4 @@
-# Input pair M1/M2 of ota_rlcmfb, common-centroid ABBA over BAAB.
-# Hand-written until sizing.py writes it.
+# Input pair in seven rows, one more than an array may hold. Hand-written.
 cell = "pair_nmos"
 kit = "sky130"
 kind = "nmos"
@@ -9,18 +8,18 @@ off = "vss"
 bulk = "vss"
 finger_w = 5.0
 l = 1.0
-rows = ["DABBAD", "DBAABD", "DABBAD"]
+rows = ["DABBAD", "DBAABD", "DABBAD", "DBAABD", "DABBAD", "DBAABD", "DABBAD"]
 
 [devices.A]
 name = "M1"
 drain = "a"
 gate = "inp"
 source = "t"
-w = 40.0
+w = 140.0
 
 [devices.B]
 name = "M2"
 drain = "b"
 gate = "inn"
 source = "t"
-w = 40.0
+w = 140.0
