@@ -316,3 +316,32 @@ def test_resistor_margin_under_its_rule_is_refused(strips_data):
     rules.values["poly.9"] = 2.0
     with pytest.raises(LayoutError, match="under rule poly.9"):
         poly_resistor.draw(strips, rules)
+
+
+def test_tap_strip_joins_the_ring_between_rows(root):
+    array = record.load(root / "designs" / "mirror_nmos.toml")
+    drawing = mos_array.draw(array, pdk.rules(array.kit))
+    ring = drawing.ring
+    strips = [r for r in drawing.rects if r[0] == "mvpsubdiff" and r[4] - r[2] < 1.0 and r[3] - r[1] > 100
+              and ring.inner[1] < r[2] and r[4] < ring.inner[3]]
+    # one strip, in the gate region between the first and the second row of MT, reaching the ring at both ends
+    assert len(strips) == 1
+    _, x0, y0, x1, y1 = strips[0]
+    assert (x0, x1) == (ring.inner[0], ring.inner[2])
+    gates = [r for r in drawing.rects if r[0] == "mvnmos"]
+    assert sum(1 for r in gates if r[4] < y0) == 2 + 2 * 4 + 2 + 2 * 7
+    assert sum(1 for r in gates if r[2] > y1) == 2 * (2 + 2 * 7)
+    # the arrays of one or two rows have none
+    pair = record.load(root / "designs" / "pair_nmos.toml")
+    drawn = mos_array.draw(pair, pdk.rules(pair.kit))
+    assert not [r for r in drawn.rects if r[0] == "mvpsubdiff" and drawn.ring.inner[1] < r[2] and r[4] < drawn.ring.inner[3]]
+
+
+def test_gate_region_without_room_for_a_tap_strip_is_refused(root, monkeypatch):
+    # the gate region between the rows of MT is 4.4 um, which holds two gate bars, a strip and 1.33 um a side
+    array = record.load(root / "designs" / "mirror_nmos.toml")
+    monkeypatch.setattr(mos_array, "STRIP_CLEAR", 1.34)
+    with pytest.raises(LayoutError, match="gate region above row 1 has no room for a tap strip"):
+        mos_array.draw(array, pdk.rules(array.kit))
+    monkeypatch.setattr(mos_array, "STRIP_CLEAR", 1.32)
+    mos_array.draw(array, pdk.rules(array.kit))
