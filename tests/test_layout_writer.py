@@ -128,10 +128,10 @@ def test_pair_has_dummies_at_both_ends(root):
 
 def test_top_level_sizes_are_the_default_of_each_row(root):
     data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
-    del data["row"][0]["l"]
+    del data["row"][3]["l"]
     data["l"] = 1.5
     array = record.parse(data)
-    assert [row.l for row in array.rows] == [1.5, 8.0, 8.0, 8.0]
+    assert [row.l for row in array.rows] == [8.0, 8.0, 8.0, 1.5]
     assert array.device_at("E").l == 1.5
     assert array.device_at("T").l == 8.0
 
@@ -143,14 +143,14 @@ def test_mirror_rows_are_drawn_at_their_own_sizes(root):
     bottoms = sorted({r[2] for r in gates})
     rows = [[r for r in gates if r[2] == bottom] for bottom in bottoms]
     # a dummy finger at each end and two fingers a unit
-    assert [len(row) for row in rows] == [2 + 2 * 4, 2 + 2 * 7, 2 + 2 * 7, 2 + 2 * 7]
-    for row, (length, width) in zip(rows, [(1.0, 2.5)] + [(8.0, 10.0)] * 3):
+    assert [len(row) for row in rows] == [2 + 2 * 7, 2 + 2 * 7, 2 + 2 * 7, 2 + 2 * 4]
+    for row, (length, width) in zip(rows, [(8.0, 10.0)] * 3 + [(1.0, 2.5)]):
         assert {round(r[3] - r[1], 6) for r in row} == {length}
         assert {round(r[4] - r[2], 6) for r in row} == {width}
     for lower, upper in zip(rows, rows[1:]):
         assert min(r[2] for r in upper) > max(r[4] for r in lower)
     # the three rows of MB and MT lie at one pitch
-    assert bottoms[2] - bottoms[1] == pytest.approx(bottoms[3] - bottoms[2], abs=1e-6)
+    assert bottoms[1] - bottoms[0] == pytest.approx(bottoms[2] - bottoms[1], abs=1e-6)
     # each strip contact lies within the diffusion of its own row
     contacts = [r for r in drawing.rects if r[0] == "mvndc"]
     for row in rows:
@@ -162,7 +162,7 @@ def test_mirror_rows_are_drawn_at_their_own_sizes(root):
 
 def _mirror_with_rows(root, patterns):
     data = record.tomllib.loads((root / "designs" / "mirror_nmos.toml").read_text())
-    for table, pattern in zip(data["row"][1:], patterns):
+    for table, pattern in zip(data["row"][:3], patterns):
         table["pattern"] = pattern
     return record.parse(data)
 
@@ -324,13 +324,13 @@ def test_tap_strip_joins_the_ring_between_rows(root):
     ring = drawing.ring
     strips = [r for r in drawing.rects if r[0] == "mvpsubdiff" and r[4] - r[2] < 1.0 and r[3] - r[1] > 100
               and ring.inner[1] < r[2] and r[4] < ring.inner[3]]
-    # one strip, in the gate region between the first and the second row of MT, reaching the ring at both ends
+    # one strip, in the gate region between the second and the third row of MT, reaching the ring at both ends
     assert len(strips) == 1
     _, x0, y0, x1, y1 = strips[0]
     assert (x0, x1) == (ring.inner[0], ring.inner[2])
     gates = [r for r in drawing.rects if r[0] == "mvnmos"]
-    assert sum(1 for r in gates if r[4] < y0) == 2 + 2 * 4 + 2 + 2 * 7
-    assert sum(1 for r in gates if r[2] > y1) == 2 * (2 + 2 * 7)
+    assert sum(1 for r in gates if r[4] < y0) == 2 * (2 + 2 * 7)
+    assert sum(1 for r in gates if r[2] > y1) == 2 + 2 * 7 + 2 + 2 * 4
     # the arrays of one or two rows have none
     pair = record.load(root / "designs" / "pair_nmos.toml")
     drawn = mos_array.draw(pair, pdk.rules(pair.kit))

@@ -1,4 +1,4 @@
-# Rs is moved up, so that its stub of vo meets the stub of d from mirror_nmos.
+# Rs is moved down, so that its stub of vo meets the stub of d from mirror_nmos.
 # Copy of designs/ota_rlcmfb_floorplan.toml with one change, for tests/test_placer.py.
 cell = "ota_rlcmfb"
 kit = "sky130"
@@ -9,7 +9,7 @@ space = 3.0
 # ARRAYS
 [[array]]
 cell = "mirror_nmos"
-at = [31.5, 3.0]
+at = [50.0, 3.0]
 
 [[array]]
 cell = "pair_nmos"
@@ -25,7 +25,7 @@ at = [0.0, 95.1]
 
 [[array]]
 cell = "poly_resistor"
-at = [-48.5, 7.38]
+at = [-31.0, 46.48]
 
 [[array]]
 cell = "bias_nmos"
@@ -53,25 +53,26 @@ trunk = 16.035
 taps = ["pair_nmos right 0", "mirror_pmos right 1", "triode_resistor right 0"]
 
 # LEFT CHANNEL
-# t runs nearest the arrays and d furthest out, so that only d crosses vo, at the M5/M6 row.
+# t runs nearest the stack and d furthest out. The stubs of vo and d from the M5/M6 row cross t, and
+# Rs sits just above mirror_nmos, so that the trunk of vo stays short.
 [[route]]
 net = "t"
-trunk = -40.0
-taps = ["mirror_nmos left", "pair_nmos left 1"]
+trunk = -21.0
+taps = ["mirror_nmos left 2", "pair_nmos left 1"]
 
 [[route]]
 net = "vo"
-trunk = -41.4
+trunk = -22.4
 taps = ["mirror_nmos left", "mirror_pmos left", "poly_resistor right 0"]
 
 [[route]]
 net = "d"
-trunk = -42.8
-taps = ["mirror_nmos left 1", "mirror_pmos left"]
+trunk = -23.8
+taps = ["mirror_nmos left", "mirror_pmos left"]
 
 [[route]]
 net = "vout"
-trunk = -54.0
+trunk = -37.0
 taps = ["poly_resistor left"]
 
 [[route]]
@@ -118,7 +119,7 @@ taps = ["supply_pmos right", "replica_pmos left"]
 
 [[route]]
 net = "nb"
-trunk = 101.7
+trunk = 120.5
 taps = ["bias_nmos right 1", "mirror_nmos right"]
 
 [[route]]

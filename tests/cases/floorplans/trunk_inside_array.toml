@@ -9,18 +9,20 @@ space = 3.0
 # ARRAYS
 [[array]]
 cell = "mirror_nmos"
-at = [153.0, 3.0]
+at = [50.0, 3.0]
 nets = { nb = "ibias" }
 
 [[array]]
 cell = "pair_nmos"
-at = [0.0, 29.7]
+at = [0.0, 57.8]
 
 [[array]]
 cell = "mirror_pmos_diode"
-at = [0.0, 50.7]
+at = [0.0, 78.8]
 
 # A AND B
+# The pair has one more edge column on its left, so the trunk of b sits 0.35 um nearer the axis
+# to give b the length of a.
 [[route]]
 net = "a"
 trunk = -5.0
@@ -34,17 +36,17 @@ taps = ["pair_nmos right 0", "mirror_pmos_diode right 1"]
 # LEFT CHANNEL
 [[route]]
 net = "t"
-trunk = -36.0
-taps = ["mirror_nmos left", "pair_nmos left 1"]
+trunk = -21.0
+taps = ["mirror_nmos left 2", "pair_nmos left 1"]
 
 [[route]]
 net = "vo"
-trunk = -37.4
+trunk = -22.4
 taps = ["mirror_nmos left", "mirror_pmos_diode left"]
 
 [[route]]
 net = "d"
-trunk = -38.8
+trunk = -23.8
 taps = ["mirror_nmos left", "mirror_pmos_diode left"]
 
 [[route]]
@@ -60,5 +62,5 @@ taps = ["pair_nmos right"]
 # BIAS
 [[route]]
 net = "ibias"
-trunk = 345.0
+trunk = 120.5
 taps = ["mirror_nmos right"]

@@ -42,7 +42,7 @@ The picture is rendered from `build/gds/ota_rlcmfb.gds` at commit 106dc2c by `ma
 
 | array | devices | size (um) |
 |---|---|---|
-| `mirror_nmos` | MB, MT, M5, M6 | 374.3 x 23.0 |
+| `mirror_nmos` | MB, MT, M5, M6 | 140.2 x 51.5 |
 | `pair_nmos` | M1, M2 | 20.8 x 16.9 |
 | `mirror_pmos` | M3, M4, M3P, M4P | 29.5 x 14.7 |
 | `triode_resistor` | MR1, MR2 | 23.1 x 11.9 |
@@ -51,13 +51,15 @@ The picture is rendered from `build/gds/ota_rlcmfb.gds` at commit 106dc2c by `ma
 | `replica_pmos` | MC2 | 23.1 x 11.9 |
 | `supply_pmos` | MC1, SCH, SC | 15.1 x 12.3 |
 
-The pair, `mirror_pmos` and the triode array are stacked on the axis of symmetry, with `mirror_nmos` below them and the bias, replica and supply arrays to the right. a and b run from the pair's drains to M3, M3P, MR1 (a) and M4, M4P, MR2 (b) on trunks left and right of that stack, and each crosses no array. Both paths are 52.1 um long; the trunk of b sits 0.465 um nearer the axis to make up for the pair's extra edge column on its left and the triode array's track offset, and `tests/test_placer.py` holds the two lengths equal. Other nets cross a and b only at right angles, on the other metal: t, vo and d cross the trunk of a, and c, d and vbr the trunk of b. M5 and M6 sit at the left end of `mirror_nmos`, where d and vo leave it.
+`mirror_nmos` holds MT as three rows of seven units at L = 8 um with MB in the middle of the middle row, so the centroids of MB and MT coincide in both directions, and M5 and M6 in a short row below them. The array writer spaces the three rows at one pitch and refuses a record whose devices listed under `centroid` are not centred on the box of their units. A p+ tap strip, joined to the ring at both ends, runs between the lower two rows of MT, because the middle row otherwise lies more than 15 um from a tap (rule LU.2).
 
-The cell is 397.3 um by 98.8 um, 39239 um2, against 20000 um2 in the stretch row `area`. `mirror_nmos` alone is 374 um long, because MT is 40 fingers of 10 um at L = 8 um, and it sets the width. The row stays missed and is listed in `signoff/pending`.
+`mirror_nmos` spans the bottom of the cell. The pair, `mirror_pmos` and the triode array are stacked above it on the axis of symmetry, Rs sits at the lower left beside `mirror_nmos`, and the bias array with the replica and supply arrays above it fills the right. a and b run from the pair's drains to M3, M3P, MR1 (a) and M4, M4P, MR2 (b) on trunks left and right of that stack, and each crosses no array. Both paths are 52.1 um long; the trunk of b sits 0.465 um nearer the axis to make up for the pair's extra edge column on its left and the triode array's track offset, and `tests/test_placer.py` holds the two lengths equal. t, vo and d rise in a channel left of the stack, t nearest to it. Other nets cross a and b only at right angles, on the other metal: t, vo and d cross the trunk of a, and c, d and vbr the trunk of b. vo is crossed by a and by the stub of d from the M5/M6 row. M5 and M6 sit at the left end of their row, where d and vo leave the array below every track of t.
 
-`ota_conventional` is drawn by the same placer from `designs/ota_conventional_floorplan.toml`, with the same pair and `mirror_nmos` and its own `mirror_pmos_diode`. It is 384.1 um by 70.6 um, 27100 um2.
+The cell is 156.0 um by 114.3 um, 17827 um2, which meets the stretch row `area` (at most 20000 um2), and it is 1.37 times as wide as it is high. Folding `mirror_nmos` took it from 397.3 um by 98.8 um (39239 um2).
 
-Both cells pass the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (128 devices in `ota_rlcmfb`, 84 in `ota_conventional`, dummies included), and the own layout check (`make layout-check`) passes on both.
+`ota_conventional` is drawn by the same placer from `designs/ota_conventional_floorplan.toml`, with the same pair and `mirror_nmos` at the same places and its own `mirror_pmos_diode`. It is 144.8 um by 98.7 um, 14286 um2.
+
+Both cells pass the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (132 devices in `ota_rlcmfb`, 88 in `ota_conventional`, dummies included), and the own layout check (`make layout-check`) passes on both.
 
 ## Extracted capacitance
 
