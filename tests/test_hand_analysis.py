@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from orogen_analog import circuit, ngspice
@@ -73,3 +75,41 @@ def test_conventional_figures_of_merit(compared):
     power = compared["cv_iq_ua"] * 3.3
     assert compared["cv_fom_ss"] == pytest.approx(compared["cv_ugf"] / 1e6 * 2 / power, rel=1e-3)
     assert compared["cv_fom_ls"] == pytest.approx(compared["cv_sr_min"] * 2 / power, rel=1e-3)
+
+
+# POLE OF A AND B AND THE EDGES AT VOUT, AFTER EXTRACTION
+# The hand analysis counts the extracted wiring at a and b (sizing.WIRING_AB_FF), so it is held
+# against the extracted netlist rather than the schematic.
+POLE_PROBE = """* a and b move in opposite senses with c still, so their difference falls 3 dB at the pole of a and b
+let ab = db(v(xdut.a) - v(xdut.b))
+meas ac ab_low find ab at=1
+let ab_corner = ab_low - 3.0103
+meas ac pole_ab when ab=$&ab_corner
+let pole_ab_mhz = pole_ab / 1e6
+print pole_ab_mhz
+"""
+
+
+@pytest.fixture(scope="module")
+def extracted_tt(root, extracted, tmp_path_factory):
+    openloop = (root / "benches" / "openloop.sp").read_text().replace(".endc", POLE_PROBE + ".endc")
+    slew = (root / "benches" / "slew.sp").read_text()
+    found = {}
+    for name, deck in (("openloop", openloop), ("slew", slew)):
+        values = ngspice.run(deck, tmp_path_factory.mktemp(name), timeout=1200, includes=[extracted])
+        found.update({key: value[0] for key, value in values.items()})
+    return found
+
+
+def test_pole_of_a_and_b(extracted_tt, hand):
+    """R at a over the device, junction and wiring capacitance; the hand model leaves the junctions out."""
+    ratio = extracted_tt["pole_ab_mhz"] / hand["pole_a_mhz"]
+    assert 0.67 < ratio < 1.5
+
+
+def test_edges_at_vout_follow_rs_and_cl(extracted_tt, hand):
+    """20 % to 80 % of a step through Rs into CL takes ln 4 Rs CL, so the rate at vout can reach
+    0.6 of 0.4 V in that time and no more."""
+    bound = 0.6 * 0.4 / (math.log(4) * hand["rs_kohm"] * 1e3 * 2e-12) / 1e6
+    ratio = extracted_tt["sr_min"] / bound
+    assert 0.67 < ratio < 1.1
