@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -125,3 +126,14 @@ def test_hand_phase_margin_falls_when_rs_is_shorted(root, designs):
     rs = pdk.resistance("sky130", "res_high_po", ota.resistors["RS"].w, ota.resistors["RS"].l, "sheet_high")
     assert sizing.crossing(loop, rs)[1] > 45
     assert sizing.crossing(loop, 0.0)[1] < 30
+
+
+def _edge_ns(length):
+    return math.log(4) * pdk.resistance("sky130", "res_high_po", sizing.RS_W, length, "sheet_high") * sizing.CL_PF / 1e3
+
+
+def test_rs_is_the_longest_strip_within_the_edge(designs):
+    rlcmfb, _ = designs
+    length = circuit.parse(rlcmfb).resistors["RS"].l
+    assert _edge_ns(length) <= sizing.RS_EDGE_NS < _edge_ns(length + sizing.RS_STEP)
+

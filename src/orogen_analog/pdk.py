@@ -51,7 +51,7 @@ DEVICES = {
 
 # GATE OXIDE
 # toxe = 11.75 nm in the kit's g5v0d10v5 models, so about 2.94 fF/um2.
-COX_FF_UM2 = {"sky130": 3.9 * 8.854e-3 / 11.75}
+COX_FF_UM2 = {"sky130": 3.9 * 8.854e-3 / 11.75e-3}
 
 # RES_HIGH_PO AT NOMINAL
 # The kit's model: a head of 345.8 ohm/sq over w + 0.1558 um by 1 um, and a body of 325 ohm/sq over

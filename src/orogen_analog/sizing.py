@@ -22,9 +22,13 @@ TRIODE_FINGER = 1.0
 REPLICA_FINGER = 1.0
 RS_W = 0.69
 LOAD = (10.0, 2.0, 5.0)     # W, L and finger of M3, M4, M3P and M4P
+MIRROR = (10.0, 1.0, 2.5)   # W, L and finger of M5 and M6
 BIAS = (20.0, 8.0, 10.0)    # W, L and finger of MB, MN and the NMOS switches; MT is 20 of MB
 RS_STEP = 0.5
 RS_LONGEST = 40.0
+# ln 4 Rs CL at the high sheet, the 20 % to 80 % edge at vout. It sets follower_bw and fom_ls, and
+# the hand margin alone would take a longer strip.
+RS_EDGE_NS = 27.0
 RS_CORNER = "ss_2v7_cold"
 # wiring at a and at b of the layout at commit cfe7be9, 22.10 and 22.93 fF (signoff extract of
 # ota_rlcmfb, summed by python -m orogen_analog.wiring), added to the device capacitance there
@@ -301,9 +305,9 @@ def core_devices(diode_loads):
         _mos("M4", "pmos", "b", load_gates[1], "vdd", "vdd", *LOAD, BRANCH_UA),
         _mos("M3P", "pmos", "vo", "a", "vdd", "vdd", *LOAD, BRANCH_UA),
         _mos("M4P", "pmos", "d", "b", "vdd", "vdd", *LOAD, BRANCH_UA),
-        # L = 1 um: their gate capacitance at d is a pole of the loop
-        _mos("M5", "nmos", "d", "d", "vss", "vss", 10, 1, 2.5, BRANCH_UA),
-        _mos("M6", "nmos", "vo", "d", "vss", "vss", 10, 1, 2.5, BRANCH_UA),
+        # small, because their gate capacitance at d is a pole of the loop and of the sink current
+        _mos("M5", "nmos", "d", "d", "vss", "vss", *MIRROR, BRANCH_UA),
+        _mos("M6", "nmos", "vo", "d", "vss", "vss", *MIRROR, BRANCH_UA),
     ]
 
 
@@ -376,13 +380,16 @@ def size(limits, devices=None):
         raise SizingError("no triode pair fits: " + "; ".join(refusals))
     triode = min(ranked)[2]
 
-    # RS FOR THE BEST HAND PHASE MARGIN AT RS_CORNER
+    # RS FOR THE BEST HAND PHASE MARGIN AT RS_CORNER, WITHIN THE EDGE
     # The zero 1/(Rs CL) is set against the pole of a, and the mirror pole and vo bound it from above.
+    # The edge at vout bounds Rs from above first, because the hand margin peaks at a longer strip.
     worst = next((c for c in all_corners if c.name == RS_CORNER), None)
     if worst is None:
         raise SizingError(f"{limits}: no corner {RS_CORNER}")
     _, loop = analyse(circuit.parse(rlcmfb_design(triode, RS_STEP)), worst, devices)
-    lengths = [RS_STEP * step for step in range(1, int(RS_LONGEST / RS_STEP) + 1)]
+    lengths = [RS_STEP * step for step in range(1, int(RS_LONGEST / RS_STEP) + 1)
+               if math.log(4) * pdk.resistance(KIT, "res_high_po", RS_W, RS_STEP * step, "sheet_high") * CL_PF
+               <= RS_EDGE_NS * 1e3]
     margins = [(crossing(loop, pdk.resistance(KIT, "res_high_po", RS_W, length, "sheet_high"))[1], -length)
                for length in lengths]
     rs_l = -max(margins)[1]
