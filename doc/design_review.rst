@@ -4,9 +4,10 @@ Design review findings
 We keep one row for each finding of the design review of the architecture, in our words.
 A finding is covered by the test or run named in its row. Until that test exists, the row
 names the entry of ``signoff/pending`` that stands for it. The second table holds the cases
-of the second review of the plan, the third the review of the OTA layout, and the last what
-we found ourselves while building. "The run at 106dc2c" is ``signoff run signoff/ota.toml`` at
-that commit (``doc/ota_rlcmfb.md``).
+of the second review of the plan, the third the review of the OTA layout, the fourth the review
+of the level shifter, the stretch rows and the views, and the last what we found ourselves while
+building. "The run at 106dc2c" and "the run at 05c6766" are ``signoff run signoff/ota.toml`` at
+those commits (``doc/ota_rlcmfb.md``).
 
 .. list-table:: First review
    :header-rows: 1
@@ -112,8 +113,8 @@ that commit (``doc/ota_rlcmfb.md``).
      - Kenh of 14 to 30 at every corner after extraction.
      - ``sizing.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
        reads 19.7 to 29.6 by hand. ``tests/test_rs_short.py`` runs the loopgain bench on the
-       extracted netlist with Rs shorted: -1.1 to 3.0 degrees over the 12 corners, so the pm row
-       fails at every corner. The fault ``rs_short_pm`` itself stands in ``signoff/pending`` (R7).
+       extracted netlist with Rs shorted: -1.0 to 3.1 degrees over the 12 corners at 05c6766, with
+       Rs at 17 um, so the pm row fails at every corner. The fault ``rs_short_pm`` itself stands in ``signoff/pending`` (R7).
    * - R11
      - Shrinking the W/L of a triode MOS raises R and Kenh, so the kenh_low fault would pass.
      - minor
@@ -126,8 +127,9 @@ that commit (``doc/ota_rlcmfb.md``).
      - partly confirmed
      - The pair is W = 20 um per side, because a W = 40 um pair cost about 7 degrees of phase margin
        in an exploratory deck at tt (not kept); the loads are 10/2 um for area against mismatch.
-     - The stretch row offset_sigma reads 2.72 mV at tt over 40 samples after extraction in the run
-       at 106dc2c. The pair alone reads 2.68 mV over 40 samples at tt after extraction (stretch row
+     - The stretch row offset_sigma read 2.72 mV at tt over 40 samples after extraction in the run
+       at 106dc2c, but 3.42 mV over 200 samples at de98753 and 3.41 mV over the 40 samples in the
+       run at 05c6766. It stands in ``signoff/pending`` with its attempts (``doc/ota_rlcmfb.md``). The pair alone reads 2.68 mV over 40 samples at tt after extraction (stretch row
        pair_offset_sigma in ``signoff run signoff/primitives.toml`` at 106dc2c).
 
 .. list-table:: Second review
@@ -214,6 +216,57 @@ that commit (``doc/ota_rlcmfb.md``).
        and 8.6 fF of junction capacitance (``tests/test_wiring.py`` against a hand estimate);
        ``sizing.WIRING_AB_FF`` adds it before Rs is chosen.
 
+.. list-table:: Review of the level shifter, the stretch rows and the views
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In power-down nb sits at vss and only IREF recharges its 7 pF of gate, so the bias takes
+       13 to 25 us to wake, and an enable window sized to 2 us never sees vout settle.
+     - serious
+     - The sizing code reports C(nb) Vgs(MB)/IREF at every corner and the enable deck takes its
+       window and step from it; reaching 2 us needs a start-up aid, recorded as attempts.
+     - Not built yet: ``plan:row:level_shifter:enable_settle`` and ``plan:cell:ota_buffer`` in
+       ``signoff/pending``.
+   * - V2
+     - The edges at vout follow Rs and CL, so a Verilog-A model with SR+ and SR- swapped still
+       matches both edges at tt.
+     - serious
+     - The model's limits and the swap case are checked on the peak output currents, where a
+       swap is a factor of three.
+     - Not built yet: ``plan:views`` in ``signoff/pending``.
+   * - V3
+     - The extracted OTA holds wiring only, so a switching bench loaded by it sees some twenty
+       times too little gate charge on en and en_b.
+     - serious
+     - The bench loads the shifter with kit MOS instances of the switches, sized from
+       ``designs/ota_rlcmfb.toml``, plus the extracted wiring on en and en_b.
+     - Not built yet: ``level_shifter:spec:switching`` and ``plan:cell:level_shifter`` in
+       ``signoff/pending``.
+   * - V4
+     - slew_over_conventional, fom_ls and follower_bw cannot move with the M5/M6 mirror, because
+       the edge at vout is ln 4 Rs CL; out_of_reach is a key of a locked row.
+     - serious
+     - The analysis of these rows starts from Rs CL, and each attempt re-balances Rs against the
+       pole of a and b at every corner. Attempts are recorded in the design note and in
+       ``signoff/pending``, and the project's copy of the limits is left as locked.
+     - ``sizing.RS_EDGE_NS`` bounds ln 4 Rs CL at the high sheet (``tests/test_sizing.py``);
+       ``tests/test_hand_analysis.py`` holds the edges at vout within 0.67 to 1.1 of the ln 4 Rs CL
+       bound and the pole of a and b within 0.67 to 1.5 of the hand figure on the extracted netlist.
+       Attempts T1 to T8 in ``doc/ota_rlcmfb.md``; follower_bw is met at 10.18 MHz in the run at
+       05c6766, and the missed rows stand in ``signoff/pending`` with their attempts named.
+   * - V5
+     - The datasheet generator would write ``doc/ota_rlcmfb.md`` over the design note.
+     - serious
+     - Datasheets are written as ``doc/NAME_datasheet.md``; the level shifter's testbench pulses
+       ``in`` and carries the switching bench's load.
+     - Not built yet: ``plan:views`` in ``signoff/pending``.
+
 .. list-table:: Found in our own work
    :header-rows: 1
    :widths: 5 30 8 32 25
@@ -264,3 +317,38 @@ that commit (``doc/ota_rlcmfb.md``).
      - minor
      - The noise deck sets SPARSE 1.3 for itself.
      - The noise row (stretch) is measured at every corner in the run at 106dc2c.
+   * - P6
+     - With MT folded into three rows, the middle row lay more than 15 um from a p+ tap, and the
+       kit's DRC deck reported LU.2 on ``mirror_nmos``.
+     - serious
+     - A p+ tap strip, joined to the ring at both ends, between rows of MT. The array writer
+       refuses a record whose gate region has no room for it.
+     - DRC of ``mirror_nmos`` in ``signoff run signoff/primitives.toml`` and of both OTAs in the run
+       at 05c6766; ``tests/test_layout_writer.py`` (tap strip drawn, and refused without room).
+   * - P7
+     - The gate oxide capacitance in ``pdk.py`` took the oxide thickness in nm as um, so it read
+       1000 times low, and the hand capacitance at a and b left out MR's channel. The hand pole of
+       a and b read 2.64 MHz against 2.05 MHz extracted at tt.
+     - serious for the hand analysis
+     - 2.94 fF/um2 from toxe = 11.75 nm. The hand pole now reads 2.25 MHz.
+     - ``tests/test_hand_analysis.py`` (pole of a and b on the extracted netlist within 0.67 to 1.5
+       of the hand figure).
+   * - P8
+     - With the M5/M6 row at the bottom of the folded ``mirror_nmos``, d and vo ran the array's
+       height. Their wiring rose to 32.1 and 19.0 fF and the yield fell to 0.825 on pm (aa81210).
+     - serious
+     - The M5/M6 row on top of the array, at the corner nearest M4P and M3P, and the mirror moved
+       right.
+     - Wiring 26.9 fF on d and 13.6 fF on vo, and yield 1 at both corners, in the run at 05c6766.
+   * - P9
+     - The mismatch deck's pm is the least margin wherever the loop gain is above one. Between the
+       pole of a and b and the zero of Rs and CL the phase dips, deepest at the fast corners. With
+       Rs at 17 um the dip reads 45.08 degrees at ff_2v7_hot without mismatch, and 92 of 200
+       samples fail there and 39 of 200 at ff_3v6_cold (seed 20261225). The specification samples
+       only the ss corners, where every sample passes.
+     - serious
+     - Not fixed. A lower Kenh lifts the dip to 53 to 55 degrees (attempt T8, MR and MC2 both at
+       2 um) but slows the rise at fs_3v6_cold to 6.55 V/us, under the slew margin that the kept
+       design must hold.
+     - Own rows ``mismatch:ota:pm_ff_2v7_hot`` and ``mismatch:ota:pm_ff_3v6_cold`` in
+       ``signoff/pending``; the draws in ``doc/ota_rlcmfb.md``.

@@ -25,11 +25,6 @@ def test_gain(simulated, hand):
     assert abs(simulated["gain_db"][0] - hand["gain_db"]) < 3
 
 
-def test_ugf(simulated, hand):
-    ratio = simulated["ugf_mhz"][0] / hand["ugf_mhz"]
-    assert 0.67 < ratio < 1.5
-
-
 def test_zero(simulated, hand):
     """The zero 1/(2 pi Rs CL), read where vout falls 3 dB below vo."""
     assert simulated["zero_mhz"][0] == pytest.approx(hand["zero_mhz"], rel=0.1)
@@ -77,8 +72,8 @@ def test_conventional_figures_of_merit(compared):
     assert compared["cv_fom_ls"] == pytest.approx(compared["cv_sr_min"] * 2 / power, rel=1e-3)
 
 
-# POLE OF A AND B AND THE EDGES AT VOUT, AFTER EXTRACTION
-# The hand analysis counts the extracted wiring at a and b (sizing.WIRING_AB_FF), so it is held
+# UGF, POLE OF A AND B AND THE EDGES AT VOUT, AFTER EXTRACTION
+# The hand analysis counts the extracted wiring at a and b (sizing.WIRING_AB_FF), so these are held
 # against the extracted netlist rather than the schematic.
 POLE_PROBE = """* a and b move in opposite senses with c still, so their difference falls 3 dB at the pole of a and b
 let ab = db(v(xdut.a) - v(xdut.b))
@@ -99,6 +94,12 @@ def extracted_tt(root, extracted, tmp_path_factory):
         values = ngspice.run(deck, tmp_path_factory.mktemp(name), timeout=1200, includes=[extracted])
         found.update({key: value[0] for key, value in values.items()})
     return found
+
+
+def test_ugf(extracted_tt, hand):
+    """The hand UGF counts the extracted wiring at a and b, which the schematic lacks."""
+    ratio = extracted_tt["ugf_mhz"] / hand["ugf_mhz"]
+    assert 0.67 < ratio < 1.5
 
 
 def test_pole_of_a_and_b(extracted_tt, hand):

@@ -45,8 +45,8 @@ def test_committed_decks_are_rendered(root, ota, pair, strips, triode):
 # POLY RESISTOR
 def test_poly_resistance_against_sheet_and_head(root, tmp_path, strips):
     """At tt: one head of 345.8 ohm um over w + 0.156 um, and 325 ohm/sq over l + 0.247 um by w."""
-    hand = 345.8 / (0.69 + 0.1558) + 325.0 * (18.0 + 0.247) / 0.69
-    assert (strips.w, strips.l, strips.strips) == (0.69, 18.0, 1)
+    hand = 345.8 / (0.69 + 0.1558) + 325.0 * (17.0 + 0.247) / 0.69
+    assert (strips.w, strips.l, strips.strips) == (0.69, 17.0, 1)
     found = simulate(root, "poly_resistor", root / "cells" / "poly_resistor.spice", tmp_path)
     assert abs(found["r_ohm"][0] / hand - 1) < 0.03
     assert abs(found["error_pct"][0]) < 3

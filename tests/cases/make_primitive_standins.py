@@ -2,7 +2,7 @@ from pathlib import Path
 
 HERE = Path(__file__).parent
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-DRAWN_OHMS = 9003.45      # Rs as drawn, the value that the poly_resistor bench is rendered against
+DRAWN_OHMS = 8532.43      # Rs as drawn, the value that the poly_resistor bench is rendered against
 
 
 def write(name, lines):

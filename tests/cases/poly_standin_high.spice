@@ -1,5 +1,5 @@
-* Stand-in for poly_resistor at 1.31 times the drawn 9003.45 ohm, an ideal resistor for the bench's test only.
+* Stand-in for poly_resistor at 1.31 times the drawn 8532.43 ohm, an ideal resistor for the bench's test only.
 * Typed out by make_primitive_standins.py beside it.
 .subckt poly_resistor vo vout vss
-rstandin vo vout 11794.5
+rstandin vo vout 11177.5
 .ends poly_resistor

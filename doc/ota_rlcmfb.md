@@ -2,7 +2,7 @@
 
 The RLCMFB OTA is the paper's Figure 1b on the 5 V devices of SKY130: an NMOS pair into PMOS loads M3 and M4 whose gates sit at c, triode-MOS resistors MR1 and MR2 from a and b to c, output devices M3P and M4P driven from a and b, and an NMOS mirror M5/M6 that folds M4P's current to vo. Rs runs from vo to vout and CL = 2 pF hangs on vout. The reference is "Simple Technique to Improve Essentially the Performance of One-Stage Op-Amps in Deep Submicrometer CMOS Technologies", Sections 2 to 4.
 
-The OTA is laid out whole and signed off on its extracted netlist with wire resistance. Every binding row is met after extraction at all 12 corners and over the mismatch samples, in `signoff run signoff/ota.toml` at commit 106dc2c. The verdict of that run is SIGNOFF OPEN, because the fault `rs_short_pm` cannot be run by the sign-off tool (see Faults).
+The OTA is laid out whole and signed off on its extracted netlist with wire resistance. Every binding row is met after extraction at all 12 corners and over the mismatch samples, in `signoff run signoff/ota.toml` at commit 05c6766. The verdict of that run is SIGNOFF OPEN, because the fault `rs_short_pm` cannot be run by the sign-off tool (see Faults). The stretch rows that it misses are listed in `signoff/pending` with their attempts (see Stretch rows).
 
 ## Sizing
 
@@ -19,18 +19,26 @@ The OTA is laid out whole and signed off on its extracted netlist with wire resi
 | MC2 | 4 / 4 | 1 | n-well on c' |
 | MN and the NMOS switches | 20 / 8 | 10 | |
 | PMOS switches | 1 / 1 | 0.5 | |
-| Rs | 0.69 / 18 res_high_po | | 9.0 kohm at nominal sheet |
+| Rs | 0.69 / 17 res_high_po | | 8.53 kohm at nominal sheet |
 
 The replica chain runs at 0.25 uA. MR and MC2 work in weak inversion, where R is set by the ratio of MC2 to MR and by the chain current rather than by the threshold, and gm of the loads scales the same way with temperature, so Kenh stays at 19.7 to 29.6 over the 12 corners in the hand analysis. Of the MR/MC2 pairs tried by the sizing code, 2 um against 4 um at L = 4 um puts Kenh nearest the middle of the 14 to 30 band. The chain's sink keeps 0.29 V at ss_2v7_cold, which is its least. MR and MC2 were at L = 8 um until the layout showed that the n-well of the triode array, which is on c, slows the settling of c (see "What moved after extraction").
 
-Rs is the length that gives the best hand phase margin at ss_2v7_cold. The hand loop model holds the pole of a and b, the zero of Rs and CL, the mirror pole at d and the capacitance at vo. The capacitance at a and b is the device capacitance from the tables plus 22.52 fF of wiring, the mean of a and b in the extracted netlist of the layout at commit cfe7be9 (`sizing.WIRING_AB_FF`). The zero sits above the pole of a, short of exact cancellation, because at the cancelling value the UGF rises towards the mirror pole. The hand model leaves out the drain junctions. The test `tests/test_hand_analysis.py` holds the hand figures at tt against the openloop bench on the schematic: iq within 10 %, gain within 3 dB, UGF within a factor of 1.5 and the zero within 10 %.
+The edge at vout sets Rs. A step at vout rises from 20 % to 80 % in ln 4 Rs CL once vo has moved, so the follower bandwidth, the slew at vout and fom_ls all fall as Rs grows. The sizing code takes the longest strip, in 0.5 um steps, whose ln 4 Rs CL at the high sheet stays within 27 ns (`sizing.RS_EDGE_NS`), which gives 17 um (26.8 ns). Over those lengths the hand phase margin at ss_2v7_cold still rises with Rs, so the edge is the bound that decides. Before this, Rs was the length of the best hand margin, 18 um (see "Stretch rows").
 
-| tt | hand (`designs/ota_rlcmfb.toml`) | openloop bench, extracted |
-|---|---|---|
-| iq (uA) | 10.97 | 10.75 |
-| gain (dB) | 71.2 | 72.6 |
-| UGF (MHz) | 28.4 | 24.2 |
-| zero (MHz) | 8.84 | 8.78 |
+The hand loop model holds the pole of a and b, the zero of Rs and CL, the mirror pole at d and the capacitance at vo. The capacitance at a and b is the device capacitance from the tables, half of MR's channel (at the gate oxide's 2.94 fF/um2) and 22.52 fF of wiring, the mean of a and b in the extracted netlist of the layout at commit cfe7be9 (`sizing.WIRING_AB_FF`). It leaves out the drain junctions. Until 05c6766 the oxide capacitance in `pdk.py` was 1000 times low, so MR's channel counted for nothing and the hand pole of a and b read 2.64 MHz at tt instead of 2.25 MHz.
+
+The hand figures at tt against simulation at 05c6766. The schematic column is `signoff sim signoff/ota.toml openloop slew --schematic`, the extracted column the run at 05c6766. The pole of a and b is read by the probe of `tests/test_hand_analysis.py`, which drives a and b apart in the openloop bench on the extracted netlist.
+
+| tt | hand (`designs/ota_rlcmfb.toml`) | schematic | extracted | test |
+|---|---|---|---|---|
+| iq (uA) | 10.97 | 10.73 | 10.74 | within 10 % of the schematic |
+| gain (dB) | 71.2 | 72.67 | 72.69 | within 3 dB of the schematic |
+| UGF (MHz) | 23.7 | 35.49 | 23.32 | extracted within 0.67 to 1.5 times the hand figure |
+| zero (MHz) | 9.33 | 9.32 | 9.25 | within 10 % of the schematic |
+| pole of a and b (MHz) | 2.25 | | 2.05 | extracted within 0.67 to 1.5 times |
+| slew at vout (V/us) | 10.15 | 10.57 | 8.95 | extracted within 0.67 to 1.1 times |
+
+The hand slew is the most that an edge of ln 4 Rs CL allows, 0.6 of the 0.4 V step in 23.6 ns at the nominal 8.53 kohm. The hand UGF counts the extracted wiring at a and b, so it is held against the extracted netlist. The schematic's UGF is 1.5 times higher, because it has no wiring there.
 
 ## Layout
 
@@ -38,104 +46,127 @@ The top cell is written by the placer in `src/orogen_analog/blocks/placer.py` fr
 
 ![ota_rlcmfb layout](ota_rlcmfb.png)
 
-The picture is rendered from `build/gds/ota_rlcmfb.gds` at commit 106dc2c by `make picture` (`src/orogen_analog/picture.py`, KLayout).
+The picture is rendered from `build/gds/ota_rlcmfb.gds` at commit 05c6766 by `make picture` (`src/orogen_analog/picture.py`, KLayout).
 
 | array | devices | size (um) |
 |---|---|---|
 | `mirror_nmos` | MB, MT, M5, M6 | 140.2 x 51.5 |
-| `pair_nmos` | M1, M2 | 20.8 x 16.9 |
+| `pair_nmos` | M1, M2 | 21.2 x 17.3 |
 | `mirror_pmos` | M3, M4, M3P, M4P | 29.5 x 14.7 |
 | `triode_resistor` | MR1, MR2 | 23.1 x 11.9 |
-| `poly_resistor` | Rs | 7.1 x 25.0 |
-| `bias_nmos` | MN, SIB, SNB, SVB, SD | 71.9 x 32.6 |
+| `poly_resistor` | Rs | 7.3 x 24.4 |
+| `bias_nmos` | MN, SIB, SNB, SVB, SD | 72.3 x 33.0 |
 | `replica_pmos` | MC2 | 23.1 x 11.9 |
 | `supply_pmos` | MC1, SCH, SC | 15.1 x 12.3 |
 
-`mirror_nmos` holds MT as three rows of seven units at L = 8 um with MB in the middle of the middle row, so the centroids of MB and MT coincide in both directions, and M5 and M6 in a short row below them. The array writer spaces the three rows at one pitch and refuses a record whose devices listed under `centroid` are not centred on the box of their units. A p+ tap strip, joined to the ring at both ends, runs between the lower two rows of MT, because the middle row otherwise lies more than 15 um from a tap (rule LU.2).
+The sizes are the bounding boxes of the subcells in the GDS at 05c6766, labels included.
 
-`mirror_nmos` spans the bottom of the cell. The pair, `mirror_pmos` and the triode array are stacked above it on the axis of symmetry, Rs sits at the lower left beside `mirror_nmos`, and the bias array with the replica and supply arrays above it fills the right. a and b run from the pair's drains to M3, M3P, MR1 (a) and M4, M4P, MR2 (b) on trunks left and right of that stack, and each crosses no array. Both paths are 52.1 um long; the trunk of b sits 0.465 um nearer the axis to make up for the pair's extra edge column on its left and the triode array's track offset, and `tests/test_placer.py` holds the two lengths equal. t, vo and d rise in a channel left of the stack, t nearest to it. Other nets cross a and b only at right angles, on the other metal: t, vo and d cross the trunk of a, and c, d and vbr the trunk of b. vo is crossed by a and by the stub of d from the M5/M6 row. M5 and M6 sit at the left end of their row, where d and vo leave the array below every track of t.
+`mirror_nmos` holds MT as three rows of seven units at L = 8 um with MB in the middle of the middle row, so the centroids of MB and MT coincide in both directions, and M5 and M6 in a short row on top, at its left end. Every row ends in a dummy at both sides. The array writer refuses a record whose devices listed under `centroid` are not centred on the box of their units, and it pads the gaps between the rows of a centroid group equally. A p+ tap strip, joined to the ring at both ends, runs between rows of MT, because without it the middle row lies more than 15 um from a tap and the kit's DRC deck reports LU.2.
 
-The cell is 156.0 um by 114.3 um, 17827 um2, which meets the stretch row `area` (at most 20000 um2), and it is 1.37 times as wide as it is high. Folding `mirror_nmos` took it from 397.3 um by 98.8 um (39239 um2).
+`mirror_nmos` spans the bottom right of the cell. The pair, `mirror_pmos` and the triode array are stacked on the axis of symmetry above its left part, the bias array with the replica and supply arrays above it fills the right, and Rs sits at the left. a and b run from the pair's drains to M3, M3P, MR1 (a) and M4, M4P, MR2 (b) on trunks left and right of that stack, and each crosses no array. Both paths are equally long, and `tests/test_placer.py` holds the two lengths equal. t, vo and d rise in a channel left of the stack, t nearest to it. Other nets cross a and b only at right angles, on the other metal.
 
-`ota_conventional` is drawn by the same placer from `designs/ota_conventional_floorplan.toml`, with the same pair and `mirror_nmos` at the same places and its own `mirror_pmos_diode`. It is 144.8 um by 98.7 um, 14286 um2.
+The M5/M6 row was first drawn at the bottom of `mirror_nmos`. d and vo then ran the height of the array, the extracted wiring on vo rose from 13.2 to 19.0 fF and on d from 26.9 to 32.1 fF, and the yield fell to 0.825, each failing sample on pm, at aa81210. With the row on top and the mirror moved right, d and vo leave at the corner nearest M4P and M3P and keep their earlier lengths (13.6 and 26.9 fF at 05c6766).
 
-Both cells pass the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (132 devices in `ota_rlcmfb`, 88 in `ota_conventional`, dummies included), and the own layout check (`make layout-check`) passes on both.
+The cell is 157.8 um by 114.3 um, 18033 um2, which meets the stretch row `area` (at most 20000 um2), and it is 1.38 times as wide as it is high. Folding `mirror_nmos` took it from 397.3 um by 98.8 um (39239 um2).
+
+`ota_conventional` is drawn by the same placer from `designs/ota_conventional_floorplan.toml`, with the same pair and `mirror_nmos` at the same places and its own `mirror_pmos_diode`. It is 144.6 um by 98.7 um, 14267 um2.
+
+Both cells pass the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (132 devices in `ota_rlcmfb`, 88 in `ota_conventional`, dummies included) in the run at 05c6766, and the own layout check (`make layout-check`) passes on both.
 
 ## Extracted capacitance
 
-Wiring capacitance per net is the sum of the capacitors on every piece of the net in the extracted netlist (`signoff extract signoff/ota.toml ota_rlcmfb` at 106dc2c, summed by `python -m orogen_analog.wiring`). The device capacitance at a and b is the hand analysis's at tt (gate and drain capacitance from the tables, and half of MR's channel), and the junctions are the drawn drain strips at the kit's zero-bias cjs and cjsws.
+Wiring capacitance per net is the sum of the capacitors on every piece of the net in the extracted netlist (`signoff extract signoff/ota.toml ota_rlcmfb` at 05c6766, summed by `python -m orogen_analog.wiring`). The device capacitance at a and b is the hand analysis's at tt (gate and drain capacitance from the tables, and half of MR's channel), and the junctions are the drawn drain strips at the kit's zero-bias cjs and cjsws.
 
 | net | wiring, extracted (fF) | wiring, hand (fF) | drain junctions (fF) | device capacitance (fF) | wiring over devices and junctions |
 |---|---|---|---|---|---|
 | a | 22.10 | 13.0 | 8.6 | 45.0 | 0.41 |
 | b | 22.93 | 12.8 | 8.6 | 45.0 | 0.43 |
-| vo | 13.20 | 8.7 | 5.3 | 31.4 | 0.36 |
+| vo | 13.61 | 8.7 | 5.3 | 31.4 | 0.37 |
 | vout | 1.96 | 1.2 | 0 | 2000 (CL) | 0.001 |
 
-The hand wiring counts the met2 tracks and stubs and the met1 trunk of each net at Magic's area and fringe values, with one neighbour track on each side inside the arrays. It leaves out risers, edge columns, gate poly and the met1 that the tracks cross, so it reads low. `tests/test_wiring.py` requires the extracted wiring at a and b to lie between 1 and 2 times the hand figure, which a factor of 2 either way would leave, and the extracted drain areas and perimeters on a and b to match the drawn strips within 1 %. The largest couplings at a are to vdd (5.5 fF, the n-well of `mirror_pmos`), vss (4.5 fF), t (4.5 fF) and c (2.9 fF, the n-well of the triode array). At a and b the wiring stays under half of the device and junction capacitance there.
+The hand wiring counts the met2 tracks and stubs and the met1 trunk of each net at Magic's area and fringe values, with one neighbour track on each side inside the arrays. It leaves out risers, edge columns, gate poly and the met1 that the tracks cross, so it reads low. `tests/test_wiring.py` requires the extracted wiring at a and b to lie between 1 and 2 times the hand figure, which a factor of 2 either way would leave, and the extracted drain areas and perimeters on a and b to match the drawn strips within 1 %. The largest couplings at a are to vdd (5.5 fF, the n-well of `mirror_pmos`), vss (4.5 fF), t (4.5 fF) and c (2.9 fF, the n-well of the triode array). At a and b the wiring stays under half of the device and junction capacitance there. The folded layout left a, b and vout as they were at 106dc2c. d carries 26.89 fF of wiring and c 60.75 fF.
 
 ## Figures at every corner
 
-Each cell reads schematic / extracted. The extracted column is `signoff run signoff/ota.toml` at commit 106dc2c (its `spec/values.csv`). The schematic column is `signoff sim signoff/ota.toml BENCH --schematic` for each bench at the same commit. Binding rows:
+Each cell reads schematic / extracted. The extracted column is `signoff run signoff/ota.toml` at commit 05c6766 (its `spec/values.csv`). The schematic column is `signoff sim signoff/ota.toml openloop loopgain follower slew psrr cmrr noise compare mismatch --schematic` at the same commit. Binding rows:
 
 | corner | iq (uA) | gain (dB) | ugf (MHz) | pm (deg) | slew (V/us) |
 |---|---|---|---|---|---|
-| tt | 10.73 / 10.75 | 72.67 / 72.65 | 37.06 / 24.22 | 57.29 / 52.39 | 9.894 / 9.07 |
-| tt_2v7 | 10.56 / 10.57 | 71.28 / 71.26 | 34.75 / 22.92 | 57.16 / 52.12 | 9.181 / 9.205 |
-| tt_3v6 | 10.81 / 10.82 | 73.21 / 73.19 | 37.9 / 24.74 | 57.14 / 52.33 | 9.945 / 9.754 |
-| ss_2v7_hot | 10.72 / 10.73 | 66.57 / 66.56 | 27.94 / 18.16 | 59.31 / 53.41 | 8.423 / 7.949 |
-| ss_2v7_cold | 10.49 / 10.5 | 70.41 / 70.39 | 50.67 / 32.95 | 48.83 / 47.98 | 7.592 / 8.369 |
-| ss_3v6_hot | 11.17 / 11.17 | 66.93 / 66.92 | 31.14 / 20.05 | 58.76 / 53.39 | 8.846 / 7.797 |
-| ff_2v7_hot | 10.68 / 10.68 | 69.27 / 69.26 | 23.42 / 16.04 | 57.45 / 49.69 | 11.6 / 9.547 |
-| ff_3v6_cold | 10.81 / 10.83 | 75.47 / 75.44 | 47.33 / 31.21 | 55.88 / 51.68 | 11.32 / 10.64 |
-| sf_2v7_hot | 10.66 / 10.66 | 69.2 / 69.19 | 25.74 / 17.23 | 58.74 / 52.16 | 9.732 / 7.636 |
-| sf_3v6_cold | 10.78 / 10.8 | 75.32 / 75.29 | 52.54 / 34.15 | 54.21 / 51.24 | 9.813 / 10.15 |
-| fs_2v7_hot | 10.64 / 10.65 | 68.99 / 68.98 | 25.5 / 16.87 | 58.79 / 51.76 | 9.386 / 9.037 |
-| fs_3v6_cold | 10.78 / 10.8 | 74.85 / 74.81 | 52.55 / 33.7 | 54.19 / 50.88 | 9.526 / 9.478 |
+| tt | 10.73 / 10.74 | 72.67 / 72.69 | 35.49 / 23.32 | 57.65 / 52.14 | 10.57 / 8.95 |
+| tt_2v7 | 10.56 / 10.56 | 71.28 / 71.3 | 33.32 / 22.08 | 57.54 / 51.84 | 9.907 / 9.316 |
+| tt_3v6 | 10.81 / 10.81 | 73.21 / 73.23 | 36.29 / 23.8 | 57.53 / 52.12 | 10.62 / 8.598 |
+| ss_2v7_hot | 10.72 / 10.72 | 66.57 / 66.59 | 26.8 / 17.51 | 59.56 / 53.03 | 9.006 / 8.318 |
+| ss_2v7_cold | 10.49 / 10.49 | 70.41 / 70.44 | 48.44 / 31.57 | 50.58 / 48.94 | 7.888 / 8.702 |
+| ss_3v6_hot | 11.17 / 11.16 | 66.93 / 66.95 | 29.82 / 19.31 | 59.12 / 53.16 | 9.479 / 8.326 |
+| ff_2v7_hot | 10.68 / 10.68 | 69.27 / 69.29 | 22.58 / 15.59 | 56.74 / 48.54 | 12.48 / 9.668 |
+| ff_3v6_cold | 10.81 / 10.82 | 75.47 / 75.5 | 45.29 / 30 | 56.34 / 51.54 | 12.1 / 10.79 |
+| sf_2v7_hot | 10.66 / 10.65 | 69.2 / 69.21 | 24.72 / 16.66 | 58.5 / 51.37 | 10.44 / 7.723 |
+| sf_3v6_cold | 10.78 / 10.78 | 75.32 / 75.34 | 50.23 / 32.75 | 55.19 / 51.63 | 10.45 / 10.38 |
+| fs_2v7_hot | 10.64 / 10.64 | 68.99 / 69.01 | 24.51 / 16.33 | 58.62 / 51.01 | 10.09 / 9.159 |
+| fs_3v6_cold | 10.78 / 10.78 | 74.85 / 74.87 | 50.24 / 32.33 | 55.23 / 51.33 | 10.21 / 9.519 |
 
 Stretch rows:
 
 | corner | fom_ss (MHz pF/uW) | fom_ls ((V/us) pF/uW) | follower_bw (MHz) | iout_source (uA) | iout_sink (uA) |
 |---|---|---|---|---|---|
-| tt | 2.093 / 1.366 | 0.5587 / 0.5115 | 10.35 / 11.62 | 53.35 / 68.37 | 34.96 / 23.34 |
-| tt_2v7 | 2.439 / 1.606 | 0.6443 / 0.6451 | 10.42 / 11.59 | 74.97 / 58.72 | 30.66 / 20.93 |
-| tt_3v6 | 1.948 / 1.27 | 0.5111 / 0.5007 | 10.33 / 11.59 | 51.32 / 69.47 | 35.38 / 23.63 |
-| ss_2v7_hot | 1.93 / 1.254 | 0.5819 / 0.549 | 8.619 / 9.675 | 43.03 / 46.1 | 28.88 / 21.63 |
-| ss_2v7_cold | 3.579 / 2.323 | 0.5362 / 0.5902 | 8.772 / 9.487 | 74.4 / 71.63 | 23.05 / 19.51 |
-| ss_3v6_hot | 1.549 / 0.9971 | 0.4401 / 0.3878 | 8.552 / 9.661 | 34.78 / 53.67 | 30.83 / 23.06 |
-| ff_2v7_hot | 1.624 / 1.112 | 0.8041 / 0.6619 | 12.63 / 13.37 | 50.74 / 49.73 | 34.96 / 21.57 |
-| ff_3v6_cold | 2.432 / 1.601 | 0.5816 / 0.5458 | 12.35 / 13.8 | 73.3 / 85.32 | 39.74 / 23.73 |
-| sf_2v7_hot | 1.789 / 1.197 | 0.6763 / 0.5306 | 10.28 / 11.42 | 42.29 / 37.08 | 32.47 / 21.51 |
-| sf_3v6_cold | 2.708 / 1.758 | 0.5058 / 0.5222 | 10.18 / 11.18 | 62.09 / 76.27 | 36.61 / 24.06 |
-| fs_2v7_hot | 1.775 / 1.174 | 0.6533 / 0.6288 | 10.25 / 11.25 | 54.17 / 55.83 | 30.56 / 21 |
-| fs_3v6_cold | 2.709 / 1.734 | 0.491 / 0.4878 | 10.13 / 11.13 | 64.63 / 79.59 | 35.83 / 24.56 |
+| tt | 2.004 / 1.316 | 0.5971 / 0.5053 | 11.18 / 12.53 | 54.63 / 70.64 | 36.1 / 23.58 |
+| tt_2v7 | 2.338 / 1.549 | 0.6952 / 0.6535 | 11.26 / 12.47 | 76.68 / 60.14 | 31.65 / 21.2 |
+| tt_3v6 | 1.865 / 1.223 | 0.5458 / 0.4418 | 11.15 / 12.52 | 52.58 / 71.97 | 36.58 / 23.87 |
+| ss_2v7_hot | 1.851 / 1.21 | 0.6222 / 0.5749 | 9.298 / 10.37 | 43.98 / 47.08 | 29.89 / 22.04 |
+| ss_2v7_cold | 3.422 / 2.229 | 0.5571 / 0.6144 | 9.388 / 10.18 | 77.4 / 74.08 | 23.89 / 20.03 |
+| ss_3v6_hot | 1.484 / 0.9612 | 0.4716 / 0.4144 | 9.216 / 10.4 | 35.89 / 55.63 | 31.95 / 23.49 |
+| ff_2v7_hot | 1.566 / 1.081 | 0.8653 / 0.6707 | 13.57 / 14 | 51.97 / 50.41 | 36.02 / 21.72 |
+| ff_3v6_cold | 2.327 / 1.541 | 0.6215 / 0.5542 | 13.33 / 14.94 | 75.11 / 88.08 | 41 / 23.7 |
+| sf_2v7_hot | 1.718 / 1.159 | 0.7256 / 0.537 | 11.11 / 12.16 | 43.29 / 37.32 | 33.53 / 21.75 |
+| sf_3v6_cold | 2.589 / 1.687 | 0.5388 / 0.5347 | 10.92 / 12.08 | 63.89 / 78.99 | 37.84 / 24.2 |
+| fs_2v7_hot | 1.706 / 1.137 | 0.7023 / 0.6378 | 11.08 / 11.97 | 55.34 / 57.2 | 31.56 / 21.32 |
+| fs_3v6_cold | 2.59 / 1.666 | 0.5262 / 0.4904 | 10.87 / 12.01 | 66.47 / 82.19 | 37.04 / 24.86 |
 
 | corner | psrr (dB) | cmrr (dB) | noise (nV/rtHz) | gain_over_conventional (dB) | ugf_over_conventional () | slew_over_conventional () |
 |---|---|---|---|---|---|---|
-| tt | 92.75 / 92.72 | 109.2 / 109.1 | 35.16 / 35.24 | 27.92 / 27.9 | 9.186 / 6.077 | 3.883 / 3.682 |
-| tt_2v7 | 91.45 / 91.45 | 112.8 / 112.5 | 35.59 / 35.67 | 27.61 / 27.6 | 9.036 / 6.029 | 3.547 / 3.685 |
-| tt_3v6 | 93.62 / 93.58 | 107.5 / 107.2 | 34.99 / 35.07 | 28.02 / 28 | 9.208 / 6.081 | 3.886 / 3.894 |
-| ss_2v7_hot | 89.06 / 89.12 | 109 / 108.9 | 46.54 / 46.64 | 26.37 / 26.37 | 9.335 / 6.137 | 3.503 / 3.425 |
-| ss_2v7_cold | 92.33 / 92.23 | 102.7 / 102.5 | 28.98 / 29.04 | 27.16 / 27.14 | 10.54 / 6.935 | 2.429 / 2.784 |
-| ss_3v6_hot | 87.52 / 87.56 | 100.4 / 100.4 | 45.76 / 45.86 | 26.79 / 26.79 | 9.45 / 6.157 | 3.563 / 3.26 |
-| ff_2v7_hot | 86.53 / 86.51 | 119 / 119.2 | 45.58 / 45.69 | 27.3 / 27.3 | 7.78 / 5.387 | 4.867 / 4.111 |
-| ff_3v6_cold | 96.92 / 96.88 | 110.1 / 110 | 27.79 / 27.86 | 29.21 / 29.19 | 9.012 / 6.013 | 4.241 / 4.106 |
-| sf_2v7_hot | 84.4 / 84.39 | 100.2 / 100.3 | 45.81 / 45.92 | 27.04 / 27.03 | 8.555 / 5.791 | 4.103 / 3.309 |
-| sf_3v6_cold | 95.26 / 95.22 | 116.8 / 116.4 | 28.05 / 28.12 | 28.81 / 28.78 | 10.02 / 6.591 | 3.714 / 3.927 |
-| fs_2v7_hot | 88.99 / 88.97 | 103.3 / 103.2 | 46.34 / 46.44 | 26.97 / 26.97 | 8.621 / 5.77 | 3.936 / 3.902 |
-| fs_3v6_cold | 98.66 / 98.61 | 104.5 / 104.5 | 28.26 / 28.33 | 28.51 / 28.48 | 10.16 / 6.598 | 3.596 / 3.732 |
+| tt | 92.75 / 93.44 | 109.2 / 109.4 | 35.05 / 35.14 | 27.92 / 27.94 | 8.797 / 5.853 | 4.149 / 3.635 |
+| tt_2v7 | 91.45 / 92.1 | 112.8 / 112.7 | 35.48 / 35.57 | 27.61 / 27.64 | 8.663 / 5.813 | 3.828 / 3.734 |
+| tt_3v6 | 93.62 / 94.37 | 107.5 / 107.7 | 34.88 / 34.97 | 28.02 / 28.04 | 8.815 / 5.854 | 4.149 / 3.437 |
+| ss_2v7_hot | 89.06 / 88.38 | 109 / 109.1 | 46.41 / 46.52 | 26.37 / 26.4 | 8.951 / 5.921 | 3.745 / 3.585 |
+| ss_2v7_cold | 92.33 / 91.13 | 102.7 / 102.6 | 28.86 / 28.94 | 27.16 / 27.19 | 10.07 / 6.649 | 2.524 / 2.899 |
+| ss_3v6_hot | 87.52 / 86.75 | 100.4 / 100.6 | 45.63 / 45.74 | 26.79 / 26.82 | 9.051 / 5.932 | 3.818 / 3.483 |
+| ff_2v7_hot | 86.53 / 86.85 | 119 / 118.5 | 45.48 / 45.59 | 27.3 / 27.33 | 7.501 / 5.237 | 5.238 / 4.166 |
+| ff_3v6_cold | 96.92 / 98.25 | 110.1 / 110.4 | 27.7 / 27.78 | 29.21 / 29.24 | 8.624 / 5.784 | 4.532 / 4.172 |
+| sf_2v7_hot | 84.4 / 84.64 | 100.2 / 100.2 | 45.69 / 45.81 | 27.04 / 27.06 | 8.217 / 5.602 | 4.401 / 3.348 |
+| sf_3v6_cold | 95.26 / 96.31 | 116.8 / 117.4 | 27.95 / 28.02 | 28.81 / 28.83 | 9.579 / 6.325 | 3.956 / 4.023 |
+| fs_2v7_hot | 88.99 / 89.41 | 103.3 / 103.3 | 46.22 / 46.34 | 26.97 / 26.99 | 8.287 / 5.586 | 4.232 / 3.959 |
+| fs_3v6_cold | 98.66 / 100.3 | 104.5 / 104.6 | 28.16 / 28.24 | 28.51 / 28.54 | 9.718 / 6.334 | 3.853 / 3.754 |
 
 Over 40 mismatch samples in the same runs:
 
 | row | where | schematic | extracted |
 |---|---|---|---|
 | yield | ss_2v7_hot and ss_2v7_cold | 1 and 1 | 1 and 1 (40 of 40 samples at each) |
-| offset_sigma (stretch) | tt | 2.90 mV | 2.72 mV |
-| iq_mismatch (own row) | ff_3v6_cold | 11.78 uA | 11.52 uA |
+| offset_sigma (stretch) | tt | 2.90 mV | 3.41 mV |
+| iq_mismatch (own row) | ff_3v6_cold | 11.78 uA | 11.73 uA |
 
 The mismatch deck shows that each set-up of a sample saw the same draw by reading v(xdut.nb) in each and failing the sample if it moves by a microvolt, with no `@m` probe, so all 160 samples ran on the extracted netlist (design review L1).
 
-Stretch rows missed after extraction, all in `signoff/pending`: fom_ss (0.997 at ss_3v6_hot), fom_ls (0.388 at ss_3v6_hot), area, slew_over_conventional (2.78 at ss_2v7_cold), follower_bw (9.49 MHz at ss_2v7_cold) and iout_sink (19.5 uA at ss_2v7_cold).
+Over 200 samples of our own draw on the extracted netlist at 05c6766 (`signoff sim signoff/ota.toml mismatch --corner ff_3v6_cold,ss_2v7_cold,tt --samples 200 --seed 20261225`):
+
+| corner | samples failing `together` | least pm of a sample (deg) | least slew of a sample (V/us) | offset sigma (mV) | iq, mean plus 3 sigma (uA) |
+|---|---|---|---|---|---|
+| tt | 1 of 200 | 44.82 (sample 612250142) | 8.54 | 3.30 | 11.42 |
+| ss_2v7_cold | 0 of 200 | 46.09 | 6.48 | 3.19 | 11.29 |
+| ff_3v6_cold | 39 of 200, each on pm | 41.47 (sample 612250142) | 8.91 | 3.16 | 11.66 |
+| ff_2v7_hot | 92 of 200, each on pm | 41.75 (sample 612250142) | 7.37 | 3.55 | 11.24 |
+
+The ff_2v7_hot row is a second draw with the same seed (`--corner ff_2v7_hot`).
+
+The deck's pm is the least phase margin anywhere the loop gain is above one, which is stricter than the loopgain bench's margin at the crossover. Between the pole of a and b and the zero of Rs and CL the phase dips, and the dip is deepest where the sheet is lowest. Without mismatch (`signoff sim signoff/ota.toml mismatch --samples 0`) it reads, for three lengths of Rs on the layout of 05c6766:
+
+| Rs (um) | tt | ss_2v7_cold | ff_3v6_cold | ff_2v7_hot |
+|---|---|---|---|---|
+| 18 | 50.76 | 49.07 | 48.09 | 46.33 |
+| 17.5 | 50.13 | 48.98 | 47.49 | 45.71 |
+| 17 (kept) | 49.49 | 50.08 | 46.88 | 45.08 |
+
+Over the samples at ff_3v6_cold the least pm spreads with a sigma of 2.0 degrees and follows the loop's gain (correlation -0.98), so a sample with a higher Kenh has less margin. With Rs at 17 um the samples' mean is 46.7 degrees, 0.9 sigma above 45, and 39 of 200 samples fail, against 12 of 200 with seed 20261226 at de98753 with Rs at 18 um. The own row `mismatch:ota:pm_ff_3v6_cold` stands in `signoff/pending` with these figures. At ff_2v7_hot, which no row of the specification samples, the dip without mismatch sits 0.08 degrees above 45, and 92 of 200 samples fail. It was 46.33 degrees there with Rs at 18 um, so this corner was thin before the change too. The own row `mismatch:ota:pm_ff_2v7_hot` stands in `signoff/pending` for it. Shortening Rs traded this margin for follower_bw and for the nominal pm at ss_2v7_cold that the margin to keep asks for. A lower Kenh raises the dip (T8 under Stretch rows) but costs slew.
 
 ## Shift of the binding rows
 
@@ -143,19 +174,71 @@ Stretch rows missed after extraction, all in `signoff/pending`: fom_ss (0.997 at
 
 | row | limit | worst corner | schematic | extracted | shift | schematic margin | shift / margin |
 |---|---|---|---:|---:|---:|---:|---:|
-| iq | <= 12 uA | ss_3v6_hot | 11.17 | 11.17 | 0.002705 | 0.8344 | -0.3242% |
-| gain | >= 50 dB | ss_2v7_hot | 66.57 | 66.56 | -0.00713 | 16.57 | -0.04302% |
-| ugf | >= 10 MHz | ff_2v7_hot | 23.42 | 16.04 | -7.384 | 13.42 | -55% |
-| pm | >= 45 deg | ss_2v7_cold | 48.83 | 47.98 | -0.8478 | 3.829 | -22.14% |
-| slew | >= 5 V/us | sf_2v7_hot | 9.732 | 7.636 | -2.096 | 4.732 | -44.29% |
+| iq | <= 12 uA | ss_3v6_hot | 11.17 | 11.16 | -0.00515 | 0.8344 | 0.6172% |
+| gain | >= 50 dB | ss_2v7_hot | 66.57 | 66.59 | 0.02033 | 16.57 | 0.1227% |
+| ugf | >= 10 MHz | ff_2v7_hot | 22.58 | 15.59 | -6.996 | 12.58 | -55.59% |
+| pm | >= 45 deg | ff_2v7_hot | 56.74 | 48.54 | -8.197 | 11.74 | -69.81% |
+| slew | >= 5 V/us | sf_2v7_hot | 10.44 | 7.723 | -2.717 | 5.44 | -49.95% |
 | yield | >= 0.95 | ss_2v7_hot | 1 | 1 | 0 | 0.05 | 0% |
-| iq_mismatch | <= 12 uA | ff_3v6_cold | 11.78 | 11.52 | -0.2635 | 0.2196 | 120% |
+| iq_mismatch | <= 12 uA | ff_3v6_cold | 11.78 | 11.73 | -0.05445 | 0.2196 | 24.79% |
 
-The UGF falls by a third, because the wiring and the drain junctions add about 70 % to the capacitance at a and b, where the pole sits below the UGF. Rs was sized against that capacitance, so on the schematic the zero is placed for more capacitance than there is, and the schematic's pm is lowest at ss_2v7_cold (48.8 deg). Slew falls most at the hot corners.
+The UGF falls by a third, because the wiring and the drain junctions add about 70 % to the capacitance at a and b, where the pole sits below the UGF. pm falls most at ff_2v7_hot (8.2 degrees), where the low sheet resistance puts the zero of Rs and CL highest above the pole of a and b, and least at ss_2v7_cold (50.6 to 48.9 degrees). Slew falls most at the hot corners.
+
+## Stretch rows
+
+The stretch rows that the layout at 106dc2c missed each start from what sets them.
+
+- follower_bw, slew_over_conventional and fom_ls. The edge at vout follows Rs and CL once vo has moved, ln 4 Rs CL from 20 % to 80 %, and the follower's bandwidth sits near 1/(2 pi Rs CL). Even a vo that followed its input at once gives 0.6 of the 0.4 V step in 28.3 ns at the high sheet with Rs at 18 um (8.5 V/us), so these rows move only with Rs (design review V4). slew_over_conventional needs 5 times the conventional OTA's 2.3 to 3.0 V/us, 15 V/us at ss_2v7_cold, and fom_ls needs 10.1 V/us at ss_3v6_hot.
+- pm. A shorter Rs moves the zero up, away from the pole of a and b, and costs pm, most at ff_2v7_hot where the sheet is lowest. The pole must move up to buy it back: a smaller R (a smaller Kenh) or less capacitance at a and b.
+- ugf, read at vo, falls as the zero moves up, and so do fom_ss (UGF CL over the power at ss_3v6_hot) and ugf_over_conventional, which was met and must stay met.
+- iout_sink moves with the M5/M6 mirror, whose gate capacitance at d also sets a pole of the loop.
+
+Each attempt below is a run of `signoff sim signoff/ota.toml openloop loopgain slew follower compare` on the extracted netlist of its own layout, the floorplan of 7250baf with the attempt's sizes. The hand columns are the sizing code at 05c6766, run afterwards on each attempt's sizes: the least hand pm over the 12 corners and the hand follower bandwidth 1/(2 pi Rs CL) at the high sheet. The margins to keep at the worst corner are those of the run at 106dc2c: pm 47.98 degrees and slew 7.64 V/us.
+
+| attempt | sizes | hand pm, least (deg) | hand 1/(2 pi Rs CL) (MHz) | pm, least (deg) | slew, least (V/us) | ugf_over_conventional | follower_bw (MHz) | fom_ss | fom_ls | slew_over_conventional | iout_sink (uA) | outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| as drawn at 7250baf | Rs 18 um | 58.8 | 7.81 | 47.87 | | 5.38 | 9.48 | 0.997 | 0.383 | 2.76 | 19.5 | pm under its margin at ss_2v7_cold |
+| T1 | MR and MC2 both 2 um (Kenh 13.2 to 17.5), M5 and M6 5 um, Rs 13 um | 54.8 | 10.59 | 48.6 | 9.72 | 4.68 | 12.4 | 0.82 | 0.576 | 3.25 | 21.4 | ugf_over_conventional missed |
+| T2 | as T1, Rs 14 um | 57.0 | 9.89 | 50.4 | 9.36 | 4.80 | 11.67 | 0.86 | 0.512 | 3.13 | 20.7 | ugf_over_conventional missed |
+| T3 | as T2, pair in 5 um fingers | | | | | 4.88 | | | 0.46 | | | ugf_over_conventional missed; wiring at a 20.3 fF |
+| T4 | MR and MC2 as drawn, M5 and M6 5 um, Rs 15 um | 54.9 | 9.27 | 47.67 | | 5.005 | 11.85 | | 0.40 | | | pm under its margin |
+| T5 | as T1, Rs 16 um | 61.0 | 8.72 | 53.4 | 7.53 | 5.066 | 10.22 | | 0.389 | | 19.4 | slew under its margin at fs_3v6_cold |
+| T6 | as drawn, Rs 16.5 um | 56.2 | 8.48 | 47.93 | 7.83 | 5.17 | 10.57 | 0.944 | 0.432 | 2.97 | 20.3 | pm under its margin at ff_2v7_hot |
+| T7, kept | as drawn, Rs 17 um | 57.1 | 8.24 | 48.54 | 7.72 | 5.24 | 10.18 | 0.961 | 0.414 | 2.90 | 20.0 | every binding row and its margin kept, follower_bw met |
+| T8 | MR and MC2 both 2 um (Kenh band 10 to 24), Rs 17 um | 61.0 | 8.24 | 51.32 | 6.55 | 5.16 | 9.63 | 0.946 | 0.337 | 2.58 | 18.9 | slew under its margin at fs_3v6_cold, where the rise settles slowly; the deck's least pm without mismatch is 54.6 degrees at ff_3v6_cold |
+
+An empty cell is a figure that was not noted from that run. T3 was dropped on its extracted wiring and its two rows. In T1 to T5 the length of Rs was set for each run. The hand pm reads 6 to 11 degrees above the extracted one, because the hand model leaves out the drain junctions and counts the wiring of 106dc2c, and it ranked T4, T6 and T7 in the order that the runs did. The attempts that missed a row or a margin at their corners were not run under mismatch, except that T8's least pm was read without mismatch. The kept T7 is in the 200-sample draw above.
+
+A schematic study at de98753 came before these runs. It tried MR wider with Rs at 8 um (A1), MC2 at 2 um with Rs at 8 and 12 um (A2), loads at 10/1 um (A3) and A3 with M5 and M6 at 5 um (A4). The figures of A1 to A3 were not written down. A4 met fom_ss, fom_ls, slew_over_conventional, follower_bw and iout_sink on the schematic, but gave iq_mismatch 12.42 uA (limit 12) and an offset sigma of 4.26 mV, so it was not carried to a layout. The study also found the oxide capacitance 1000 times low in `pdk.py`.
+
+After these attempts:
+
+| row | limit | kept design, run at 05c6766 | best of the attempts | state |
+|---|---|---|---|---|
+| area | at most 20000 um2 | 18033 um2 | | met |
+| follower_bw | at least 10 MHz | 10.18 MHz at ss_2v7_cold | 12.4 (T1) | met |
+| fom_ss | at least 1 MHz pF/uW | 0.961 at ss_3v6_hot | 0.997 (as drawn) | missed, attempts T1, T2, T6, T7, T8 |
+| fom_ls | at least 0.5 (V/us) pF/uW | 0.414 at ss_3v6_hot | 0.576 (T1, which missed ugf_over_conventional) | missed, attempts T1 to T8 |
+| slew_over_conventional | at least 5 | 2.90 at ss_2v7_cold | 3.25 (T1) | missed, attempts T1, T2, T6, T7, T8 |
+| iout_sink | at least 25 uA | 20.0 uA at ss_2v7_cold | 21.4 uA (T1) | missed, attempts T1, T2, T5, T6, T7, T8 |
+| offset_sigma | at most 3 mV | 3.41 mV at tt | 3.28 mV (O1, schematic, which lost 2.7 degrees of pm) | missed, attempts O1, the pair at W = 40 um (design review R12) and A4 |
+
+fom_ss falls with every shorter Rs, because the UGF at vo falls as the zero moves up. slew_over_conventional would need Rs near 10 um even with an ideal vo (15 V/us from 0.6 of 0.4 V in ln 4 Rs CL at the high sheet), and at 13 um T1 already lost ugf_over_conventional. The M5/M6 mirror at 5 um moved iout_sink by less than 2 uA after extraction (T1, T5), against the 5 uA that the row needs.
+
+offset_sigma read 2.72 mV over the 40 samples of the run at 106dc2c, but the 200-sample draw with seed 20261226 at de98753 gave 3.42 mV, and the 40 samples read 3.41 mV once the folded mirror changed the order in which the samples are drawn. So the row was not met by the design at 106dc2c either, only by that set of 40 samples. The pair alone reads 2.68 mV over 40 samples (`pair_offset_sigma` in `signoff run signoff/primitives.toml`), so the pair and the loads share the offset. A schematic study at 05c6766 drew 200 samples at tt with seed 20261227 (`signoff sim signoff/ota.toml mismatch --schematic --corner tt --samples 200 --seed 20261227`, and loopgain, openloop, slew and compare on the schematic for the other rows):
+
+| attempt | sizes | hand offset sigma (mV) | offset sigma, 200 samples (mV) | pm, least (deg) | iq_mismatch (uA) | outcome |
+|---|---|---|---|---|---|---|
+| schematic at 05c6766 | pair 20/1 um, loads 10/2 um | | 3.52 | 50.58 at ss_2v7_cold | 11.78 | |
+| O1 | pair 30/1 um | 3.14 | 3.28 | 47.87 at ss_2v7_cold | 11.62 | row missed, and 2.7 degrees of pm lost where the kept design stands 0.56 degrees above its margin |
+| O2 | loads 10/3 um | 3.26 | | | | refused by the sizing code, which has no table at L = 3 um |
+| O3 | pair 30/1 um, loads 10/3 um | 2.85 | | | | refused as O2 |
+
+The hand figure scales the pair's 2.68 mV by 1/sqrt(W L) and the remainder of the 3.52 mV by 1/sqrt(W L) of the loads and by the ratio of their gm to the pair's. An earlier pair of W = 40 um cost about 7 degrees of pm at tt (design review R12), and loads at 10/1 um (A4 above) raised the offset to 4.26 mV. The row stays in `signoff/pending`. Longer loads need device tables at that length and would add gate capacitance at a and b, which the 0.56 degrees that the kept design holds above its pm margin cannot pay for.
 
 ## Systematic offset
 
-The input offset of the mismatch deck without mismatch (`signoff sim signoff/ota.toml mismatch --samples 0`, and with `--schematic`, at 106dc2c) is -0.13 to -0.57 mV over the 12 corners after extraction (-0.21 mV at tt, -0.57 mV at ss_3v6_hot), within 1.1 uV of the schematic at every corner. The wiring carries no systematic offset that the bench resolves.
+The input offset of the mismatch deck without mismatch (`signoff sim signoff/ota.toml mismatch --samples 0`, and with `--schematic`, at 05c6766) is -0.13 to -0.56 mV over the 12 corners after extraction (-0.21 mV at tt, -0.56 mV at ss_3v6_hot), within 2.7 uV of the schematic at every corner. The wiring carries no systematic offset that the bench resolves.
 
 ## What moved after extraction
 
@@ -182,27 +265,27 @@ So the triode array was made smaller. At L = 4 um and W = 2 um, MR keeps about i
 
 ## Faults
 
-| fault | patch | result in the run at 106dc2c |
+| fault | patch | result in the run at 05c6766 |
 |---|---|---|
 | sr_swapped | the slew macro takes the larger rate | caught by `make slew-test` |
 | kenh_low | MR1 and MR2 at L = 0.5 um, MC2 as sized | caught: gain 43.9 to 55.6 dB, under 50 dB at 10 of 12 corners (43.9 at fs_2v7_hot) |
 | rs_short_lvs | Rs strapped in met2, with its middle 1 um as rmetal2 | caught: LVS finds the extra res_generic_m2 |
-| rs_short_pm | the same patch | not run: Magic's resistance extraction exits with -11 on this layout |
+| rs_short_pm | the same patch | not run: Magic's resistance extraction exits with -11 on this layout, as at 106dc2c |
 
 For kenh_low the W/L of MR rises eightfold while MC2 keeps its size, so R and Kenh fall (design review R11 and L3). `sizing.kenh_low_gain` predicts the patched gain at each corner by hand, on the tables' 1 um finger at L = 0.5 um:
 
 | corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_hot | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | gain by hand (dB) | 48.3 | 46.8 | 48.5 | 46.2 | 50.7 | 48.2 | 43.1 | 48.5 | 43.3 | 48.7 | 45.9 | 52.1 |
-| gain extracted (dB) | 49.4 | 48.3 | 49.8 | 45.6 | 50.1 | 45.6 | 44.7 | 49.8 | 48.9 | 55.6 | 43.9 | 48.5 |
+| gain extracted (dB) | 49.4 | 48.3 | 49.9 | 45.6 | 50.2 | 45.6 | 44.7 | 49.8 | 49.0 | 55.7 | 43.9 | 48.6 |
 
-The hand gain read 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, sf_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. It failed there and at five more corners. The extracted row is from the fault's own run in the timed `.ci/run` at 9863acf (openloop on the patched, extracted netlist). The hand figures miss by 6.9 dB at sf_3v6_cold and by 3.6 dB at fs_3v6_cold, and at those two corners the prediction named the wrong side of the limit. We have not traced the cause of those two misses.
+The hand gain read 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, sf_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. It failed there and at five more corners. The extracted row is from the fault's own run in the run at 05c6766 (openloop on the patched, extracted netlist), within 0.1 dB of its run at 9863acf, before the mirror was folded and Rs shortened. The hand figures miss by 6.9 dB at sf_3v6_cold and by 3.6 dB at fs_3v6_cold, and at those two corners the prediction named the wrong side of the limit. We have not traced the cause of those two misses.
 
-A plain met2 strap over Rs merged vo and vout, and `signoff extract` refused the patched copy ("the ports vo and vout are shorted"), so the strap's middle is drawn as the kit's metal resistor (design review R7). LVS then fails as it must. Magic's resistance extraction, which `parasitics = "rc"` needs, exits with signal 11 on that layout, with the middle drawn as rmetal2 and as rmetal1 alike, so pm is never simulated. This stands in `signoff/pending` as a tool row. In its place `tests/test_rs_short.py` replaces Rs by a 0 V source in the extracted netlist and runs the loopgain bench on it:
+A plain met2 strap over Rs merged vo and vout, and `signoff extract` refused the patched copy ("the ports vo and vout are shorted"), so the strap's middle is drawn as the kit's metal resistor (design review R7). LVS then fails as it must. Magic's resistance extraction, which `parasitics = "rc"` needs, exits with signal 11 on that layout, with the middle drawn as rmetal2 and as rmetal1 alike, so pm is never simulated. This stands in `signoff/pending` as a tool row. In its place `tests/test_rs_short.py` replaces Rs by a 0 V source in the extracted netlist and runs the loopgain bench on it (at 05c6766):
 
 | corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_hot | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pm with Rs shorted (deg) | 0.5 | 1.0 | 0.3 | 3.0 | 1.0 | 2.1 | 1.7 | -1.1 | 2.0 | -0.8 | 2.3 | -0.4 |
+| pm with Rs shorted (deg) | 0.5 | 1.0 | 0.3 | 3.1 | 1.1 | 2.2 | 1.8 | -1.0 | 2.1 | -0.7 | 2.3 | -0.3 |
 
 So a short of Rs fails the pm row at every corner after extraction (design review R10).
 
@@ -217,21 +300,34 @@ The own row `iq_mismatch` (mean plus three sigma of iq over 40 samples at ff_3v6
 | 3 | loads 10/2, MB/MT at 10/4, bench IREF source enlarged | 12.10 |
 | 4 | loads 10/2 and MB/MT 20/8, bench IREF source enlarged | 11.67 |
 
-A probe of the branch currents per sample showed that the bench's own PMOS source (W = 10 um, L = 8 um) spread IREF by 4 %, which no OTA can follow. Its devices are now W = 40 um, L = 20 um, and IREF spreads by 1.4 %. After that the tail ratio and the output mirrors M3P/M3 and M4P/M4 set the spread. The committed design gives 11.52 uA after extraction.
+A probe of the branch currents per sample showed that the bench's own PMOS source (W = 10 um, L = 8 um) spread IREF by 4 %, which no OTA can follow. Its devices are now W = 40 um, L = 20 um, and IREF spreads by 1.4 %. After that the tail ratio and the output mirrors M3P/M3 and M4P/M4 set the spread. The design gave 11.52 uA after extraction at 106dc2c and gives 11.73 uA at 05c6766, where the folded mirror draws its samples in another order.
 
 ## Against the conventional OTA
 
-`ota_conventional` holds the same pair, tail, loads and mirror with M3 and M4 diode-connected, and no MR, Rs, replica chain or switches. The compare bench of the extracted run gives a gain 26.4 to 29.2 dB above it, a UGF ratio of 5.39 to 6.94 and a slew ratio of 2.78 to 4.11 over the 12 corners.
+`ota_conventional` holds the same pair, tail, loads and mirror with M3 and M4 diode-connected, and no MR, Rs, replica chain or switches. The compare bench of the run at 05c6766 gives a gain 26.4 to 29.2 dB above it, a UGF ratio of 5.24 to 6.65 and a slew ratio of 2.90 to 4.17 over the 12 corners. The same bench measures the conventional OTA's own loop gain and phase margin (a loop as the loopgain bench's), its supply current and its peak output currents, so that its figures of merit are measured too. `tests/test_hand_analysis.py` holds these at tt against the hand analysis of `designs/ota_conventional.toml`: pm within 10 degrees, iq within 10 %, the sink peak within 25 % of the tail current and the source peak between one and three tails.
+
+| tt, extracted (run at 05c6766) | conventional | hand |
+|---|---|---|
+| gain (dB) | 44.7 | 43.4 |
+| UGF (MHz) | 3.98 | 3.82 |
+| pm (deg) | 83.1 | 87.2 |
+| iq (uA) | 10.47 | 10.72 |
+| slew, least of both edges (V/us) | 2.46 | |
+| peak output current, source / sink (uA) | 14.7 / 5.06 | tail 5.01 |
+| fom_ss (MHz pF/uW) | 0.231 | |
+| fom_ls ((V/us) pF/uW) | 0.143 | |
+
+Slewing, the conventional OTA sinks the tail current through its mirror. Sourcing, the step couples through the pair's gate capacitance and adds a spike of about 2 ns to a plateau of about one tail current, and the peak is that spike's.
 
 ## Against the paper's Table 1
 
-Our tt figures beside the paper's 180 nm rows (Section 4, Table 1), which are the nearest in supply. The paper's GB column is the UGF; its fz and fpab are the zero and the pole of a and b.
+Our tt figures beside the paper's 180 nm rows (Section 4, Table 1), which are the nearest in supply. The paper's GB column is the UGF; its fz and fpab are the zero and the pole of a and b. Our figures are from the run at 05c6766, extracted. fz is the openloop bench's and fpab the probe of a and b in `tests/test_hand_analysis.py` on the same netlist.
 
 | | Aol (dB) | PM (deg) | GB / fz / fpab (MHz) | SR+ / SR- (V/us) | Io+ / Io- peak (uA) | Rs (kohm) | FOM SS / LS |
 |---|---|---|---|---|---|---|---|
 | paper, 180 nm, RLCMFB | 58.3 | 53 | 29 / 26.5 / 20.4 | 43.8 / 24.9 | 99.3 / 52.1 | 3 | 6.5 / 5.6 |
 | paper, 180 nm, CNV | 34.3 | 87 | 5 | 2.2 / 2.1 | 5 / 5 | 0 | 0.55 / 0.24 |
-| ours, tt, RLCMFB, extracted | 72.6 | 52.4 | 24.2 / 8.8 / 2.6 | 9.1 / 9.9 | 68.4 / 23.3 | 9.0 | 1.37 / 0.51 |
-| ours, tt, conventional, extracted | 44.7 | not measured | 3.99 | 2.47 (least) | not measured | 0 | not measured |
+| ours, tt, RLCMFB, extracted | 72.7 | 52.1 | 23.3 / 9.25 / 2.05 | 8.95 / 10.0 | 70.6 / 23.6 | 8.53 | 1.32 / 0.505 |
+| ours, tt, conventional, extracted | 44.7 | 83.1 | 3.98 | 2.46 (least of both) | 14.7 / 5.06 | 0 | 0.231 / 0.143 |
 
-Our fz is the openloop bench's, and fpab is the hand analysis's with the extracted wiring (the drain junctions left out). The paper's figures of merit divide by 9 uW at 1.8 V and ours by about 35 uW at 3.3 V, so ours are four times lower from power alone. The gain above the conventional OTA (27.9 dB) and the UGF ratio (6.1) at tt are close to the paper's 180 nm pair of rows (24 dB and 5.8).
+The paper's figures of merit divide by 9 uW at 1.8 V and ours by about 35 uW at 3.3 V, so ours are four times lower from power alone. The gain above the conventional OTA (27.9 dB), the UGF ratio (5.85) and the slew ratio (3.63) at tt compare with 24 dB, 5.8 and 11.9 (the lesser edges, 24.9 against 2.1 V/us) in the paper's 180 nm pair of rows. Our slew ratio is low because Rs is three times the paper's and sets the edges at vout (design review V4).

@@ -9,14 +9,14 @@ off rail of every array here. The schematic netlists in `cells/` list every dumm
 
 | cell | devices | pattern | well and ring | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|
-| `pair_nmos` | M1, M2 (W = 20 um, L = 1 um) | ABBA over BAAB | substrate, p+ on vss | 20.8 x 16.9 | 366 | 32.2 |
-| `mirror_nmos` | MB, MT (1:20, L = 8 um); M5, M6 (L = 1 um) | interdigitated, two rows | substrate, p+ on vss | 374.3 x 23.0 | 8753 | 263.4 |
+| `pair_nmos` | M1, M2 (W = 20 um, L = 1 um) | ABBA over BAAB | substrate, p+ on vss | 21.2 x 17.3 | 366 | 32.2 |
+| `mirror_nmos` | MB, MT (1:20, L = 8 um); M5, M6 (L = 1 um) | MT in three rows around MB, M5 and M6 in a fourth | substrate, p+ on vss | 140.2 x 51.5 | 7214 | 245.3 |
 | `mirror_pmos` | M3P, M3, M4, M4P (W = 10 um, L = 2 um) | one row, outputs outside | n-well, n+ on vdd | 29.5 x 14.7 | 432 | 80.0 |
 | `triode_resistor` | MR1, MR2 (W = 2 um, L = 4 um) | MR1 over MR2, one unit each | own n-well, n+ on c | 23.1 x 11.9 | 273 | 47.1 |
-| `poly_resistor` | Rs, res_high_po 0.69 um by 18 um | one strip, a dummy strip on each side | substrate, p+ on vss | 7.1 x 25.0 | 186 | 3.3 |
+| `poly_resistor` | Rs, res_high_po 0.69 um by 17 um | one strip, a dummy strip on each side | substrate, p+ on vss | 7.3 x 24.4 | 178 | 3.3 |
 
-Sizes, areas and wiring capacitance are from `signoff run signoff/primitives.toml` at commit 106dc2c
-(SIGNOFF PASS), which also ran DRC (the kit's KLayout deck and Magic's full rules), LVS with pins and
+Areas and wiring capacitance are from `signoff run signoff/primitives.toml` at commit 05c6766
+(SIGNOFF PASS), and sizes are the cells' bounding boxes in the GDS. The run also ran DRC (the kit's KLayout deck and Magic's full rules), LVS with pins and
 sizes, extraction and the three layout faults below.
 
 In `mirror_pmos` the M3 and M4 units sit in the middle and each output device on its own side, so the
@@ -36,7 +36,14 @@ to 0.4 fF (extracted netlists of the runs at 3c88196 and 7a09d00).
 The record of an array may also give each port the side where its tracks leave the array (`exits`).
 A track then runs from its own landings to that side only, which keeps a and b short. A row may be
 aligned to the left or right end of the longer row (`align`), which `mirror_nmos` uses to put M5 and
-M6 at the end where d and vo leave. An inner dummy, with its gate on the off rail, may stand between
+M6 at the end where d and vo leave. An array has one to six rows. `mirror_nmos` folds MT into three
+rows of seven units with MB in the middle of the middle row, and its record lists MB and MT under
+`centroid`. The writer pads the gaps between those rows equally and refuses the record if the units
+of any listed device are not centred on the box of the group, so both mirrors share one centroid in
+both directions. Between rows of MT a p+ tap strip, joined to the ring at both ends, keeps every
+diffusion within 15 um of a tap (rule LU.2), and the writer refuses a record whose gate region has no
+room for it. `tests/test_layout_writer.py` gives it an off-centre MB and a pattern whose MT centroid
+is off the array's centre, and both are refused. An inner dummy, with its gate on the off rail, may stand between
 two units whose facing strips are on different nets, and the writer refuses one between strips of a
 single net. On fingers narrower than 0.57 um the mcon keeps its full height above the diffusion, which
 the 0.5 um fingers of the supply switches need (LVS found their strips open before).
@@ -59,27 +66,27 @@ check. They have no sign-off of their own.
 |---|---|---|
 | mirror | both mirrors of `mirror_nmos`, outputs held at their input voltage | ratio_error_pct |
 | pair | tail from a 5 uA bench source, drains held 1.1 V below vdd, differential input swept over +-50 mV | offset_mv, the input that balances the drain currents |
-| poly_resistor | ends held 0.1 V apart about vdd/2 | r_ohm, and error_pct against the drawn 7119.39 ohm |
+| poly_resistor | ends held 0.1 V apart about vdd/2 | r_ohm, and error_pct against the drawn resistance (8532.43 ohm at 17 um) |
 | triode | c from one load diode at 2.5 uA, vbr from the replica chain (MC1, MC2) with a 0.25 uA bench sink, each drain held at c with 1 V of ac at 1 Hz | r_kohm of MR1 and of MR2 |
 
-The figures after extraction, from the same run:
+The figures after extraction, from the run at 05c6766:
 
 | corner | poly_resistor error (%) | triode r (kohm) | triode r by hand (kohm) |
 |---|---|---|---|
 | tt | 0.00 | 1382 | 1337 |
 | tt_2v7 | 0.00 | 1382 | 1327 |
 | tt_3v6 | 0.00 | 1382 | 1341 |
-| ss_2v7_hot | 18.58 | 1403 | 1366 |
-| ss_2v7_cold | 8.96 | 1153 | 1112 |
-| ss_3v6_hot | 18.58 | 1403 | 1377 |
-| ff_2v7_hot | -8.21 | 1550 | 1520 |
-| ff_3v6_cold | -15.65 | 1410 | 1402 |
-| sf_2v7_hot | 5.86 | 1540 | 1515 |
+| ss_2v7_hot | 18.56 | 1403 | 1366 |
+| ss_2v7_cold | 8.97 | 1153 | 1112 |
+| ss_3v6_hot | 18.56 | 1403 | 1377 |
+| ff_2v7_hot | -8.22 | 1550 | 1520 |
+| ff_3v6_cold | -15.64 | 1410 | 1402 |
+| sf_2v7_hot | 5.85 | 1540 | 1515 |
 | sf_3v6_cold | -2.72 | 1351 | 1398 |
-| fs_2v7_hot | 5.86 | 1446 | 1370 |
+| fs_2v7_hot | 5.85 | 1446 | 1370 |
 | fs_3v6_cold | -2.72 | 1246 | 1129 |
 
-The poly_resistance row (at most 30 % either way) is met at every corner, with 18.58 % at the
+The poly_resistance row (at most 30 % either way) is met at every corner, with 18.56 % at the
 ss corners where the kit's sheet resistance is high and the temperature adds to it. The hand column
 of the triode is the sizing code's r at each corner (`designs/ota_rlcmfb.toml`). The triode spreads
 from 1153 to 1550 kohm, because vbr tracks c through the replica chain. Both devices read the
