@@ -38,7 +38,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - MR1 and MR2 in their own n-well tied to c; vbr from a replica chain; the hand analysis
        reports the sink's headroom at every corner and fails below 0.1 V.
-     - ``sizing.check`` refuses a sink under 0.1 V at any corner (``tests/test_sizing.py``, a case
+     - ``sizing.ota.check`` refuses a sink under 0.1 V at any corner (``tests/test_sizing.py``, a case
        just past the limit); the sized design keeps 0.29 V at ss_2v7_cold. MR1 and MR2 on c and
        MC2 on c' (net cr) are held by ``tests/test_ota_netlist.py``. ``triode_resistor`` draws MR1
        and MR2 in one n-well with an n+ ring on c; the triode bench biases it from the replica chain
@@ -51,7 +51,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - IREF of 0.25 uA (MT = 20 units of MB), a replica chain of at most 0.25 uA, iq computed
        with gds at every 3.6 V corner and 0.5 uA of margin.
-     - ``sizing.check`` refuses less than 0.5 uA of margin (``tests/test_sizing.py``). After
+     - ``sizing.ota.check`` refuses less than 0.5 uA of margin (``tests/test_sizing.py``). After
        extraction the iq row reads 11.17 uA at most and the own row ``iq_mismatch`` (40 samples at
        ff_3v6_cold) 11.52 uA, in the run at 106dc2c.
    * - R4
@@ -111,7 +111,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - With Kenh of 4 to 8 a shorted Rs need not fail pm.
      - serious
      - Kenh of 14 to 30 at every corner after extraction.
-     - ``sizing.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
+     - ``sizing.ota.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
        reads 19.7 to 29.6 by hand. ``tests/test_rs_short.py`` runs the loopgain bench on the
        extracted netlist with Rs shorted: -1.0 to 3.1 degrees over the 12 corners at 05c6766, with
        Rs at 17 um, so the pm row fails at every corner. The fault ``rs_short_pm`` itself stands in ``signoff/pending`` (R7).
@@ -193,7 +193,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - With MC2 shortened along with MR, kenh_low keeps the gain above the row.
      - serious
      - The patch shortens MR1 and MR2 only; the hand analysis predicts the patched gain.
-     - ``tests/faults/kenh_low.patch`` leaves MC2 at L = 4 um; ``sizing.kenh_low_gain`` predicts
+     - ``tests/faults/kenh_low.patch`` leaves MC2 at L = 4 um; ``sizing.ota.kenh_low_gain`` predicts
        43.1 to 52.1 dB; the fault is caught in the run at 106dc2c (``doc/ota_rlcmfb.md``).
    * - L4
      - The series switch of the replica chain has no working place, and at the top of the chain
@@ -214,7 +214,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - The placer refuses a route that crosses an array (``tests/test_placer.py``); a and b are
        52.1 um each. Extracted wiring 22.1 fF at a and 22.9 fF at b against 45.0 fF of device
        and 8.6 fF of junction capacitance (``tests/test_wiring.py`` against a hand estimate);
-       ``sizing.WIRING_AB_FF`` adds it before Rs is chosen.
+       ``sizing.ota.WIRING_AB_FF`` adds it before Rs is chosen.
 
 .. list-table:: Review of the level shifter, the stretch rows and the views
    :header-rows: 1
@@ -255,7 +255,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - The analysis of these rows starts from Rs CL, and each attempt re-balances Rs against the
        pole of a and b at every corner. Attempts are recorded in the design note and in
        ``signoff/pending``, and the project's copy of the limits is left as locked.
-     - ``sizing.RS_EDGE_NS`` bounds ln 4 Rs CL at the high sheet (``tests/test_sizing.py``);
+     - ``sizing.ota.RS_EDGE_NS`` bounds ln 4 Rs CL at the high sheet (``tests/test_sizing.py``);
        ``tests/test_hand_analysis.py`` holds the edges at vout within 0.67 to 1.1 of the ln 4 Rs CL
        bound and the pole of a and b within 0.67 to 1.5 of the hand figure on the extracted netlist.
        Attempts T1 to T8 in ``doc/ota_rlcmfb.md``; follower_bw is met at 10.18 MHz in the run at

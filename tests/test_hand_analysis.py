@@ -73,7 +73,7 @@ def test_conventional_figures_of_merit(compared):
 
 
 # UGF, POLE OF A AND B AND THE EDGES AT VOUT, AFTER EXTRACTION
-# The hand analysis counts the extracted wiring at a and b (sizing.WIRING_AB_FF), so these are held
+# The hand analysis counts the extracted wiring at a and b (sizing.ota.WIRING_AB_FF), so these are held
 # against the extracted netlist rather than the schematic.
 POLE_PROBE = """* a and b move in opposite senses with c still, so their difference falls 3 dB at the pole of a and b
 let ab = db(v(xdut.a) - v(xdut.b))

@@ -3,7 +3,9 @@ import re
 
 import pytest
 
-from orogen_analog import circuit, pdk, sizing
+from orogen_analog import circuit, pdk
+from orogen_analog.sizing import common
+from orogen_analog.sizing import ota as sizing
 
 LIMITS = "signoff/ota.limits.toml"
 
@@ -90,7 +92,7 @@ def test_missing_record(tmp_path):
 @pytest.mark.parametrize("current", [0.0, -1.0])
 def test_operating_point_refuses_a_current_that_is_not_positive(current):
     ota = circuit.parse(sizing.rlcmfb_design((4.0, 6.0), 14.0))
-    corner = sizing.Corner("tt", "tt", 3.3, 27)
+    corner = common.Corner("tt", "tt", 3.3, 27)
     with pytest.raises(sizing.SizingError, match="not positive"):
         sizing.Devices().point(ota.devices["M1"], corner, 1.0, current)
 
@@ -99,7 +101,7 @@ def test_untabulated_finger_is_refused():
     ota = circuit.parse(sizing.rlcmfb_design((4.0, 6.0), 14.0))
     odd = circuit.Transistor("MX", "nmos", "a", "b", "c", "vss", 6.0, 3.0, 3.0)
     with pytest.raises(sizing.SizingError, match="no tabulated finger"):
-        sizing.Devices().point(odd, sizing.Corner("tt", "tt", 3.3, 27), 1.0, 1.0)
+        sizing.Devices().point(odd, common.Corner("tt", "tt", 3.3, 27), 1.0, 1.0)
     assert ota.devices["M1"].fingers == 8
 
 

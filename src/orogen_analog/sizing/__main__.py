@@ -1,0 +1,5 @@
+import sys
+
+from .ota import main
+
+sys.exit(main())

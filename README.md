@@ -67,6 +67,7 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 |---|---|
 | `designs/` | sizing records, one per cell, and the floorplans of the OTAs |
 | `src/orogen_analog/tables/` | device tables and the sweep that writes them |
+| `src/orogen_analog/sizing/` | hand sizing, a module per block (`ota.py`), and the corners and device tables they share (`common.py`) |
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |

@@ -23,9 +23,9 @@ The OTA is laid out whole and signed off on its extracted netlist with wire resi
 
 The replica chain runs at 0.25 uA. MR and MC2 work in weak inversion, where R is set by the ratio of MC2 to MR and by the chain current rather than by the threshold, and gm of the loads scales the same way with temperature, so Kenh stays at 19.7 to 29.6 over the 12 corners in the hand analysis. Of the MR/MC2 pairs tried by the sizing code, 2 um against 4 um at L = 4 um puts Kenh nearest the middle of the 14 to 30 band. The chain's sink keeps 0.29 V at ss_2v7_cold, which is its least. MR and MC2 were at L = 8 um until the layout showed that the n-well of the triode array, which is on c, slows the settling of c (see "What moved after extraction").
 
-The edge at vout sets Rs. A step at vout rises from 20 % to 80 % in ln 4 Rs CL once vo has moved, so the follower bandwidth, the slew at vout and fom_ls all fall as Rs grows. The sizing code takes the longest strip, in 0.5 um steps, whose ln 4 Rs CL at the high sheet stays within 27 ns (`sizing.RS_EDGE_NS`), which gives 17 um (26.8 ns). Over those lengths the hand phase margin at ss_2v7_cold still rises with Rs, so the edge is the bound that decides. Before this, Rs was the length of the best hand margin, 18 um (see "Stretch rows").
+The edge at vout sets Rs. A step at vout rises from 20 % to 80 % in ln 4 Rs CL once vo has moved, so the follower bandwidth, the slew at vout and fom_ls all fall as Rs grows. The sizing code takes the longest strip, in 0.5 um steps, whose ln 4 Rs CL at the high sheet stays within 27 ns (`sizing.ota.RS_EDGE_NS`), which gives 17 um (26.8 ns). Over those lengths the hand phase margin at ss_2v7_cold still rises with Rs, so the edge is the bound that decides. Before this, Rs was the length of the best hand margin, 18 um (see "Stretch rows").
 
-The hand loop model holds the pole of a and b, the zero of Rs and CL, the mirror pole at d and the capacitance at vo. The capacitance at a and b is the device capacitance from the tables, half of MR's channel (at the gate oxide's 2.94 fF/um2) and 22.52 fF of wiring, the mean of a and b in the extracted netlist of the layout at commit cfe7be9 (`sizing.WIRING_AB_FF`). It leaves out the drain junctions. Until 05c6766 the oxide capacitance in `pdk.py` was 1000 times low, so MR's channel counted for nothing and the hand pole of a and b read 2.64 MHz at tt instead of 2.25 MHz.
+The hand loop model holds the pole of a and b, the zero of Rs and CL, the mirror pole at d and the capacitance at vo. The capacitance at a and b is the device capacitance from the tables, half of MR's channel (at the gate oxide's 2.94 fF/um2) and 22.52 fF of wiring, the mean of a and b in the extracted netlist of the layout at commit cfe7be9 (`sizing.ota.WIRING_AB_FF`). It leaves out the drain junctions. Until 05c6766 the oxide capacitance in `pdk.py` was 1000 times low, so MR's channel counted for nothing and the hand pole of a and b read 2.64 MHz at tt instead of 2.25 MHz.
 
 The hand figures at tt against simulation at 05c6766. The schematic column is `signoff sim signoff/ota.toml openloop slew --schematic`, the extracted column the run at 05c6766. The pole of a and b is read by the probe of `tests/test_hand_analysis.py`, which drives a and b apart in the openloop bench on the extracted netlist.
 
@@ -272,7 +272,7 @@ So the triode array was made smaller. At L = 4 um and W = 2 um, MR keeps about i
 | rs_short_lvs | Rs strapped in met2, with its middle 1 um as rmetal2 | caught: LVS finds the extra res_generic_m2 |
 | rs_short_pm | the same patch | not run: Magic's resistance extraction exits with -11 on this layout, as at 106dc2c |
 
-For kenh_low the W/L of MR rises eightfold while MC2 keeps its size, so R and Kenh fall (design review R11 and L3). `sizing.kenh_low_gain` predicts the patched gain at each corner by hand, on the tables' 1 um finger at L = 0.5 um:
+For kenh_low the W/L of MR rises eightfold while MC2 keeps its size, so R and Kenh fall (design review R11 and L3). `sizing.ota.kenh_low_gain` predicts the patched gain at each corner by hand, on the tables' 1 um finger at L = 0.5 um:
 
 | corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_hot | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
