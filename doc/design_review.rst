@@ -231,8 +231,11 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - The sizing code reports C(nb) Vgs(MB)/IREF at every corner and the enable deck takes its
        window and step from it; reaching 2 us needs a start-up aid, recorded as attempts.
-     - Not built yet: ``plan:row:level_shifter:enable_settle`` and ``plan:cell:ota_buffer`` in
-       ``signoff/pending``.
+     - The sizing code writes C(nb), Vgs(MB) and the start-up time to every corner of
+       ``designs/ota_rlcmfb.toml``: 7.3 to 7.8 pF and 17.4 to 27.4 us by hand, the longest at
+       ss_2v7_cold (``tests/test_sizing.py`` holds C(nb) within 0.6 to 0.9 of Cox over the gate
+       area). The enable bench and the start-up aid are not built yet:
+       ``plan:row:level_shifter:enable_settle`` and ``plan:cell:ota_buffer`` in ``signoff/pending``.
    * - V2
      - The edges at vout follow Rs and CL, so a Verilog-A model with SR+ and SR- swapped still
        matches both edges at tt.

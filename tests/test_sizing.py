@@ -139,3 +139,16 @@ def test_rs_is_the_longest_strip_within_the_edge(designs):
     length = circuit.parse(rlcmfb).resistors["RS"].l
     assert _edge_ns(length) <= sizing.RS_EDGE_NS < _edge_ns(length + sizing.RS_STEP)
 
+
+
+def test_bias_startup_from_the_gates_on_nb(designs):
+    """A saturated gate holds about 2/3 of Cox W L plus its overlaps, so C(nb) lies within 0.6 to 0.9
+    of Cox over the gate area of MB, MT and MN."""
+    rlcmfb, _ = designs
+    ota = circuit.parse(rlcmfb)
+    area = sum(ota.devices[name].w * ota.devices[name].l for name in ("MB", "MT", "MN"))
+    full_pf = pdk.COX_FF_UM2["sky130"] * area / 1e3
+    for corner, figures in rlcmfb["analysis"].items():
+        assert 0.6 < figures["c_nb_pf"] / full_pf < 0.9, corner
+        expected = figures["c_nb_pf"] * 1e-12 * figures["vgs_mb_v"] / (sizing.IREF_UA * 1e-6) * 1e6
+        assert figures["startup_us"] == pytest.approx(expected, rel=1e-3), corner
