@@ -112,7 +112,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - Kenh of 14 to 30 at every corner after extraction.
      - ``sizing.ota.check`` refuses Kenh outside 14 to 30 (``tests/test_sizing.py``); the sized design
-       reads 19.7 to 29.6 by hand. ``tests/test_rs_short.py`` runs the loopgain bench on the
+       reads 20.2 to 29.0 by hand. ``tests/test_rs_short.py`` runs the loopgain bench on the
        extracted netlist with Rs shorted: -1.0 to 3.1 degrees over the 12 corners at 05c6766, with
        Rs at 17 um, so the pm row fails at every corner. The fault ``rs_short_pm`` itself stands in ``signoff/pending`` (R7).
    * - R11
@@ -194,7 +194,7 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - The patch shortens MR1 and MR2 only; the hand analysis predicts the patched gain.
      - ``tests/faults/kenh_low.patch`` leaves MC2 at L = 4 um; ``sizing.ota.kenh_low_gain`` predicts
-       43.1 to 52.1 dB; the fault is caught in the run at 106dc2c (``doc/ota_rlcmfb.md``).
+       42.4 to 54.3 dB; the fault is caught in the run at 106dc2c (``doc/ota_rlcmfb.md``).
    * - L4
      - The series switch of the replica chain has no working place, and at the top of the chain
        MC1's source is a net of its own beside a vdd strip.
@@ -355,3 +355,16 @@ those commits (``doc/ota_rlcmfb.md``).
        design must hold.
      - Own rows ``mismatch:ota:pm_ff_2v7_hot`` and ``mismatch:ota:pm_ff_3v6_cold`` in
        ``signoff/pending``; the draws in ``doc/ota_rlcmfb.md``.
+   * - P10
+     - The sizing code read the sf corner as the ss nfet with the ff pfet. The kit's sf parameters
+       move vth0 of nfet_g5v0d10v5 by -45 mV and of pfet_g5v0d10v5 by -80 mV, so its sf has a fast
+       nfet and a slow pfet, and fs the reverse. The hand gain of kenh_low missed by 6.9 dB at
+       sf_3v6_cold, and the level shifter's ratio read 2.79 at sf_3v6_cold where a DC simulation
+       gives 4.46.
+     - serious for the hand analysis
+     - The device tables hold sf and fs themselves, and each corner reads its own process. The OTA's
+       sizing choices did not move. By hand the level shifter's weakest corner is ss_3v6_hot, not
+       sf_3v6_cold as the plan assumed, and at 2.7 V sf_2v7_cold is not the weakest pull-down.
+     - ``tests/test_device_tables.py`` (the order of the five processes for both devices);
+       ``tests/test_level_shifter_sizing.py`` (weakest corner, and the two currents against a DC
+       simulation at sf_3v6_cold within a factor of 1.5).

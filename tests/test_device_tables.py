@@ -83,3 +83,52 @@ def test_missing_column_fails(tmp_path):
     path.write_text(f"{','.join(tables.COLUMNS['triode'][:-1])}\nnfet,tt,27,5,1,1.0,0.8,13.6\n")
     with pytest.raises(TableError, match="columns"):
         tables.load("triode", path)
+
+
+# LOGIC DRIVE
+@pytest.fixture(scope="module")
+def drive():
+    return tables.load("drive")
+
+
+def test_drive_has_every_point(drive):
+    for device in sweep.MODELS:
+        for process in sweep.PROCESSES:
+            for temp in sweep.TEMPS:
+                for w, l in sweep.GEOMETRIES:
+                    for vds in sweep.DRIVE_VDS:
+                        vgs = [row["vgs"] for row in drive.groups[(device, process, temp, w, l, vds)]]
+                        assert vgs == sweep.DRIVE_VGS
+
+
+def test_drive_rises_with_gate_and_width(drive):
+    for rows in drive.groups.values():
+        currents = [row["id_ua"] for row in rows]
+        assert currents == sorted(currents)
+    assert drive.at("nfet", "tt", 27, 5, 1, 1.65, 3.3)["id_ua"] > drive.at("nfet", "tt", 27, 2.5, 1, 1.65, 3.3)["id_ua"]
+
+
+def test_drive_against_square_law(drive):
+    """A 5/1 um nfet at vgs = 3.3 V sits far above threshold, so its current is near k W/L (vgs - vth)^2 / 2,
+    with k of some 100 uA/V2 for 11.6 nm of oxide (mobility of a few hundred cm2/Vs), within a factor of 2."""
+    current = drive.at("nfet", "tt", 27, 5, 1, 1.65, 3.3)["id_ua"]
+    hand = 100 * 5 / 1 * (3.3 - 0.8) ** 2 / 2
+    assert 0.5 < current / hand < 2
+
+
+def test_drive_refuses_an_untabulated_gate_voltage(drive):
+    with pytest.raises(TableError, match="not a tabulated point"):
+        drive.at("nfet", "tt", 27, 5, 1, 1.65, 2.0)
+    with pytest.raises(TableError, match="outside"):
+        drive.at("nfet", "tt", 27, 5, 1, 1.65, 1.5)
+    with pytest.raises(TableError, match="no rows"):
+        drive.at("nfet", "tt", 27, 5, 1, 1.5, 3.3)
+
+
+def test_kit_sf_corner_has_a_fast_nfet_and_a_slow_pfet(drive):
+    """The kit's sf parameters move vth0 of nfet_g5v0d10v5 by -45 mV and of pfet_g5v0d10v5 by -80 mV,
+    the opposite of what the name says, so sf and fs have tables of their own."""
+    nfet = {process: drive.at("nfet", process, -40, 2.5, 1, 1.8, 1.62)["id_ua"] for process in sweep.PROCESSES}
+    pfet = {process: drive.at("pfet", process, -40, 0.5, 2, 1.8, 3.6)["id_ua"] for process in sweep.PROCESSES}
+    assert nfet["sf"] > nfet["ff"] > nfet["tt"] > nfet["ss"] > nfet["fs"]
+    assert pfet["ff"] > pfet["fs"] > pfet["tt"] > pfet["sf"] > pfet["ss"]

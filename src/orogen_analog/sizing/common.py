@@ -5,7 +5,7 @@ from .. import record, tables
 KIT = "sky130"
 
 # NMOS and PMOS process of each corner
-PROCESS = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"), "sf": ("ss", "ff"), "fs": ("ff", "ss")}
+PROCESS = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"), "sf": ("sf", "sf"), "fs": ("fs", "fs")}
 TABLE_KIND = {"nmos": "nfet", "pmos": "pfet"}
 DRAINS = (0.5, 1.5, 3.0)
 
@@ -20,6 +20,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    vddl: float = None
 
 
 def _read_toml(path):
@@ -30,8 +31,10 @@ def corners(limits):
     found = []
     for entry in _read_toml(limits).get("corner", []):
         try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
+            vddl = entry.get("params", {}).get("vddl")
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            None if vddl is None else float(vddl))
+        except (KeyError, TypeError, ValueError, AttributeError):
             raise SizingError(f"{limits}: garbled corner {entry!r}") from None
         if corner.process not in PROCESS:
             raise SizingError(f"{limits}: corner {corner.name} has unknown process {corner.process!r}")
@@ -55,6 +58,7 @@ class Devices:
     def __init__(self):
         self.saturation = tables.load("saturation")
         self.triode = tables.load("triode")
+        self.logic = tables.load("drive")
         self.geometries = {key[3:5] for key in self.saturation.groups}
 
     def _table_w(self, device):
@@ -113,6 +117,16 @@ class Devices:
             middle = (low + high) / 2
             low, high = (middle, high) if current(middle) < id_ua else (low, middle)
         return (low + high) / 2
+
+    def drive(self, device, corner, vds, vgs):
+        """Drain current (uA) of a whole device at a tabulated gate and drain voltage."""
+        table_w = self._table_w(device)
+        try:
+            row = self.logic.at(TABLE_KIND[device.kind], self._process(device, corner), corner.temp,
+                                table_w, device.l, vds, vgs)
+        except tables.TableError as error:
+            raise SizingError(f"{device.name} at {corner.name}: {error}") from None
+        return row["id_ua"] * device.w / table_w
 
     def channel_conductance(self, device, corner, vgs):
         point, scale = self._triode(device, corner, vgs)

@@ -9,7 +9,7 @@ from . import COLUMNS, FILES, GENERATED
 
 TEMPLATE = "device_sweep.sp.j2"
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-PROCESSES = ["tt", "ss", "ff"]
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [-40, 27, 125]
 GEOMETRIES = [(5, 1), (2.5, 1), (1, 0.5), (0.5, 1), (5, 2), (0.5, 2), (1, 4), (10, 8), (2, 8), (1, 8), (0.5, 8)]
 VDS = [0.5, 1.5, 3.0]
@@ -20,6 +20,10 @@ TRIODE_VGS = [round(0.3 + 0.05 * step, 2) for step in range(55)]
 CHECK_VDS = 0.001
 CHECK_SPREAD = 0.1
 PROBES = ["id", "gm", "gds", "vth", "cgg", "cgso", "cgdo", "cgbo", "cdd", "capbd"]
+# logic drive: vddl of the level shifter's corners and every vdd on the gate, half of each vdd on the drain
+DRIVE_VGS = [1.62, 1.8, 1.98, 2.7, 3.3, 3.6]
+DRIVE_VDS = [1.35, 1.65, 1.8]
+DRIVE_SWEEP = (1.62, 3.6, 0.02)
 PARALLEL = 2
 TRIODE_FILE = "triode.txt"
 CHECK_FILE = "triode_check.txt"
@@ -30,8 +34,13 @@ def saturation_file(vds):
     return f"saturation_{vds:g}.txt"
 
 
+def drive_file(vds):
+    return f"drive_{vds:g}.txt"
+
+
 def outputs():
-    return [saturation_file(vds) for vds in VDS] + [TRIODE_FILE, CHECK_FILE, DIODE_FILE]
+    return ([saturation_file(vds) for vds in VDS] + [TRIODE_FILE, CHECK_FILE, DIODE_FILE]
+            + [drive_file(vds) for vds in DRIVE_VDS])
 
 
 def devices():
@@ -55,6 +64,11 @@ def context():
             "check_vds": CHECK_VDS,
             "check_file": CHECK_FILE,
             "diode_file": DIODE_FILE,
+        },
+        "drive": {
+            "top": max(DRIVE_VGS),
+            "sweep": " ".join(f"{value:g}" for value in DRIVE_SWEEP),
+            "runs": [{"vds": vds, "file": drive_file(vds)} for vds in DRIVE_VDS],
         },
     }
 
@@ -166,9 +180,27 @@ def triode_rows(process, temp, results):
     return rows
 
 
+def drive_rows(process, temp, results):
+    rows = []
+    for device in devices():
+        where = f"{device['kind']} W={device['w']} L={device['l']} {process} {temp} C"
+        for vds in DRIVE_VDS:
+            data = device_columns(results[drive_file(vds)], device)
+            points = {round(vgs, 6): index for index, vgs in enumerate(data["vgs"])}
+            for vgs in DRIVE_VGS:
+                if vgs not in points:
+                    raise ngspice.SimulationError(f"{where}: the drive sweep has no point at vgs = {vgs:g} V")
+                current = abs(data["id"][points[vgs]])
+                if not current > 0:
+                    raise ngspice.SimulationError(f"{where}: no drain current at vgs = {vgs:g} V, vds = {vds:g} V")
+                rows.append([device["kind"], process, str(temp), f"{device['w']:g}", f"{device['l']:g}",
+                             f"{vds:g}", f"{vgs:g}", figure(current * 1e6)])
+    return rows
+
+
 def condition_rows(process, temp, build):
     results = simulate(process, temp, build)
-    return saturation_rows(process, temp, results), triode_rows(process, temp, results)
+    return saturation_rows(process, temp, results), triode_rows(process, temp, results), drive_rows(process, temp, results)
 
 
 def write(path, kind, rows):
@@ -189,15 +221,16 @@ def main(argv=None):
             found = list(pool.map(lambda condition: condition_rows(*condition, build), conditions))
 
         # rows, device by device
-        saturation = [row for rows, _ in found for row in rows]
-        triode = [row for _, rows in found for row in rows]
-        for rows in (saturation, triode):
+        saturation = [row for rows, _, _ in found for row in rows]
+        triode = [row for _, rows, _ in found for row in rows]
+        drive = [row for _, _, rows in found for row in rows]
+        for rows in (saturation, triode, drive):
             rows.sort(key=lambda row: list(MODELS).index(row[0]))
     except ngspice.SimulationError as error:
         print(f"orogen_analog.tables.sweep: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
-    for kind, rows in (("saturation", saturation), ("triode", triode)):
+    for kind, rows in (("saturation", saturation), ("triode", triode), ("drive", drive)):
         path = args.out / FILES[kind]
         write(path, kind, rows)
         print(f"{path} {len(rows)} rows")

@@ -52,6 +52,17 @@ alter endrain gain=1
 alter epdrain gain=1
 dc vgate {{ triode.sweep }}
 wrdata {{ triode.diode_file }}{{ probes }}
+
+* DRIVE
+* The PMOS sources move up to the highest gate voltage, so that the pfets see it too.
+alter endrain gain=0
+alter epdrain gain=0
+alter vtop dc={{ drive.top }}
+{%- for run in drive.runs %}
+alter vdrain dc={{ run.vds }}
+dc vgate {{ drive.sweep }}
+wrdata {{ run.file }}{{ probes }}
+{%- endfor %}
 .endc
 
 .end

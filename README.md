@@ -39,7 +39,7 @@ The sizing records of the OTAs and the device tables under them are committed. T
 again, when a sizing choice changes, by
 
 ```
-.venv/bin/python -m orogen_analog.tables.sweep    # gm/Id, gds and capacitance tables, 9 ngspice runs
+.venv/bin/python -m orogen_analog.tables.sweep    # gm/Id, gds, capacitance and logic drive tables, 15 ngspice runs
 .venv/bin/python -m orogen_analog.sizing          # designs/ota_rlcmfb.toml, designs/ota_conventional.toml
 ```
 

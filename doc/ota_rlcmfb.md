@@ -6,7 +6,7 @@ The OTA is laid out whole and signed off on its extracted netlist with wire resi
 
 ## Sizing
 
-`python -m orogen_analog.sizing` writes `designs/ota_rlcmfb.toml` and `designs/ota_conventional.toml` from the device tables in `src/orogen_analog/tables/` (made by `python -m orogen_analog.tables.sweep`, tt, ss and ff at -40, 27 and 125 C). Its hand analysis uses the paper's relations of Section 2 (Aol = Kenh gm ro/2, GB = Kenh gm/(2 pi CL), the zero 1/(Rs CL) against the pole 1/(R Cpar) at a and b) with channel-length modulation in every branch current, and writes its figures at every corner under `[analysis.CORNER]`.
+`python -m orogen_analog.sizing` writes `designs/ota_rlcmfb.toml` and `designs/ota_conventional.toml` from the device tables in `src/orogen_analog/tables/` (made by `python -m orogen_analog.tables.sweep`, tt, ss, ff, sf and fs at -40, 27 and 125 C). Its hand analysis uses the paper's relations of Section 2 (Aol = Kenh gm ro/2, GB = Kenh gm/(2 pi CL), the zero 1/(Rs CL) against the pole 1/(R Cpar) at a and b) with channel-length modulation in every branch current, and writes its figures at every corner under `[analysis.CORNER]`.
 
 | device | W / L (um) | finger (um) | note |
 |---|---|---|---|
@@ -21,7 +21,7 @@ The OTA is laid out whole and signed off on its extracted netlist with wire resi
 | PMOS switches | 1 / 1 | 0.5 | |
 | Rs | 0.69 / 17 res_high_po | | 8.53 kohm at nominal sheet |
 
-The replica chain runs at 0.25 uA. MR and MC2 work in weak inversion, where R is set by the ratio of MC2 to MR and by the chain current rather than by the threshold, and gm of the loads scales the same way with temperature, so Kenh stays at 19.7 to 29.6 over the 12 corners in the hand analysis. Of the MR/MC2 pairs tried by the sizing code, 2 um against 4 um at L = 4 um puts Kenh nearest the middle of the 14 to 30 band. The chain's sink keeps 0.29 V at ss_2v7_cold, which is its least. MR and MC2 were at L = 8 um until the layout showed that the n-well of the triode array, which is on c, slows the settling of c (see "What moved after extraction").
+The replica chain runs at 0.25 uA. MR and MC2 work in weak inversion, where R is set by the ratio of MC2 to MR and by the chain current rather than by the threshold, and gm of the loads scales the same way with temperature, so Kenh stays at 20.2 to 29.0 over the 12 corners in the hand analysis. Of the MR/MC2 pairs tried by the sizing code, 2 um against 4 um at L = 4 um puts Kenh nearest the middle of the 14 to 30 band. The chain's sink keeps 0.29 V at ss_2v7_cold, which is its least. MR and MC2 were at L = 8 um until the layout showed that the n-well of the triode array, which is on c, slows the settling of c (see "What moved after extraction").
 
 The edge at vout sets Rs. A step at vout rises from 20 % to 80 % in ln 4 Rs CL once vo has moved, so the follower bandwidth, the slew at vout and fom_ls all fall as Rs grows. The sizing code takes the longest strip, in 0.5 um steps, whose ln 4 Rs CL at the high sheet stays within 27 ns (`sizing.ota.RS_EDGE_NS`), which gives 17 um (26.8 ns). Over those lengths the hand phase margin at ss_2v7_cold still rises with Rs, so the edge is the bound that decides. Before this, Rs was the length of the best hand margin, 18 um (see "Stretch rows").
 
@@ -276,10 +276,10 @@ For kenh_low the W/L of MR rises eightfold while MC2 keeps its size, so R and Ke
 
 | corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_hot | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain by hand (dB) | 48.3 | 46.8 | 48.5 | 46.2 | 50.7 | 48.2 | 43.1 | 48.5 | 43.3 | 48.7 | 45.9 | 52.1 |
+| gain by hand (dB) | 48.3 | 46.8 | 48.5 | 46.2 | 50.7 | 48.2 | 43.1 | 48.5 | 47.4 | 54.3 | 42.4 | 47.2 |
 | gain extracted (dB) | 49.4 | 48.3 | 49.9 | 45.6 | 50.2 | 45.6 | 44.7 | 49.8 | 49.0 | 55.7 | 43.9 | 48.6 |
 
-The hand gain read 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, sf_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. It failed there and at five more corners. The extracted row is from the fault's own run in the run at 05c6766 (openloop on the patched, extracted netlist), within 0.1 dB of its run at 9863acf, before the mirror was folded and Rs shortened. The hand figures miss by 6.9 dB at sf_3v6_cold and by 3.6 dB at fs_3v6_cold, and at those two corners the prediction named the wrong side of the limit. We have not traced the cause of those two misses.
+The hand gain reads 1.5 dB under the extracted one at tt for the design as sized, so the row must fail at ff_2v7_hot, fs_2v7_hot, ss_2v7_hot and tt_2v7, where the prediction is 3.2 dB or more under the 50 dB limit. It failed there and at six more corners. The extracted row is from the fault's own run in the run at 05c6766 (openloop on the patched, extracted netlist), within 0.1 dB of its run at 9863acf, before the mirror was folded and Rs shortened. Until the tables held the kit's own sf and fs models, the hand figures missed by 6.9 dB at sf_3v6_cold and by 3.6 dB at fs_3v6_cold and named the wrong side of the limit there. The sizing code had read sf as the ss nfet with the ff pfet, but the kit's sf parameters give nfet_g5v0d10v5 a lower and pfet_g5v0d10v5 a higher threshold, the opposite of the name (`tests/test_device_tables.py`). With sf and fs tabulated the hand gain lies 1.4 to 1.6 dB under the extracted one at the four sf and fs corners.
 
 A plain met2 strap over Rs merged vo and vout, and `signoff extract` refused the patched copy ("the ports vo and vout are shorted"), so the strap's middle is drawn as the kit's metal resistor (design review R7). LVS then fails as it must. Magic's resistance extraction, which `parasitics = "rc"` needs, exits with signal 11 on that layout, with the middle drawn as rmetal2 and as rmetal1 alike, so pm is never simulated. This stands in `signoff/pending` as a tool row. In its place `tests/test_rs_short.py` replaces Rs by a 0 V source in the extracted netlist and runs the loopgain bench on it (at 05c6766):
 
