@@ -368,3 +368,15 @@ those commits (``doc/ota_rlcmfb.md``).
      - ``tests/test_device_tables.py`` (the order of the five processes for both devices);
        ``tests/test_level_shifter_sizing.py`` (weakest corner, and the two currents against a DC
        simulation at sf_3v6_cold within a factor of 1.5).
+   * - P11
+     - A run of the kit's KLayout deck with its front-end rules switched on, outside signoff, on a
+       copy in /tmp, flagged hvpoly.14 on ``pair_nmos`` (20), ``mirror_nmos`` (58) and
+       ``bias_nmos`` (15), where gate poly leaves the HVI marker on its way to the gate bar, and
+       licon.12 on ``mirror_nmos`` (3) and ``bias_nmos`` (2). signoff's DRC passes these cells.
+       The same deck flags difftap.23 (1.8 V diffusion within 0.18 um of HVI), which signoff's
+       DRC does not check either.
+     - open
+     - Not traced yet. The hvpoly.14 markers may be an over-check of the deck, because the rule
+       speaks of poly over diffusion. A 1.8 V array must keep 0.395 um from a thick p+ ring, because
+       Magic widens the marker to 0.84 um (``pdk.MOS``).
+     - ``review:kit_feol_deck`` in ``signoff/pending``.

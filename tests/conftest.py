@@ -4,8 +4,12 @@ from pathlib import Path
 
 import pytest
 
+from orogen_analog import magic, pdk, record
+from orogen_analog.primitives import mos_array
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+THIN_ARRAYS = ["input_nmos_1v8", "input_pmos_1v8"]
 
 
 @pytest.fixture(scope="session")
@@ -27,3 +31,14 @@ def extracted():
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     return ROOT / "build" / "extracted" / "ota_rlcmfb.spice"
+
+
+@pytest.fixture(scope="session")
+def thin_gds(tmp_path_factory):
+    """GDS of the 1.8 V test arrays under tests/cases, drawn by Magic, by cell name."""
+    out = tmp_path_factory.mktemp("thin_gds")
+    drawn = {}
+    for name in THIN_ARRAYS:
+        array = record.load(CASES / f"{name}.toml")
+        drawn[name] = magic.run(mos_array.draw(array, pdk.rules(array.kit)), name, out)
+    return drawn

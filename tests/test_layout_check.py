@@ -176,3 +176,37 @@ def test_one_bad_file_fails_the_run(root, check, capsys, tmp_path):
     assert status == 2
     assert "pair_nmos: " in output and ": pass" in output
     assert "absent.gds: no such file" in output
+
+
+# 1.8 V ARRAYS FROM TESTS/CASES
+# Thin-oxide gates lie on the same diffusion, poly and implant layers as thick ones, outside HVI.
+THIN = {"input_nmos_1v8": ("p+", "nmos"), "input_pmos_1v8": ("n+", "pmos")}
+
+
+@pytest.mark.parametrize("cell, summary", [
+    ("input_nmos_1v8", "4 nmos and 0 pmos gates, 1 p+ and 0 n+ closed rings"),
+    ("input_pmos_1v8", "0 nmos and 4 pmos gates, 0 p+ and 1 n+ closed rings"),
+])
+def test_thin_array_passes(check, capsys, thin_gds, cell, summary):
+    status, output = run(check, capsys, thin_gds[cell])
+    assert status == 0, output
+    assert f"{cell}: {summary}, 1 row, 1 with a dummy at both ends: pass" in output
+
+
+@pytest.mark.parametrize("cell", THIN)
+def test_thin_array_without_ring_fails(check, copies, capsys, tmp_path, thin_gds, cell):
+    tap, kind = THIN[cell]
+    copy = tmp_path / f"{cell}.gds"
+    copies.without_ring(thin_gds[cell], copy)
+    status, output = run(check, capsys, copy)
+    assert status == 1
+    assert re.search(f"{cell}: no closed {re.escape(tap)} tap ring around {kind} gate at {POSITION}", output)
+
+
+@pytest.mark.parametrize("cell", THIN)
+def test_thin_array_without_dummy_ties_fails(check, copies, capsys, tmp_path, thin_gds, cell):
+    copy = tmp_path / f"{cell}.gds"
+    copies.without_dummy_ties(thin_gds[cell], copy)
+    status, output = run(check, capsys, copy)
+    assert status == 1
+    assert re.search(f"{cell}: row at y = \\S+ ends in a gate at {POSITION} that is not a dummy tied to the ring", output)

@@ -1,6 +1,7 @@
 import re
 import shutil
 
+import klayout.db as db
 import pytest
 
 from orogen_analog import __main__ as cli
@@ -25,7 +26,7 @@ BAD_RECORDS = [
     ("row_unknown_key.toml", "row 1: unknown key 'L'"),
     ("row_wider_than_row.toml", "(M5) needs 5 um a finger, wider than its row of 2.5 um"),
     ("rows_given_twice.toml", "as rows or as [[row]] tables, not both"),
-    ("resistor_array.toml", "an array holds nmos or pmos, not res_high_po"),
+    ("resistor_array.toml", "an array holds one of nmos, pmos, nmos_1v8, pmos_1v8, not res_high_po"),
 ]
 
 
@@ -345,3 +346,78 @@ def test_gate_region_without_room_for_a_tap_strip_is_refused(root, monkeypatch):
         mos_array.draw(array, pdk.rules(array.kit))
     monkeypatch.setattr(mos_array, "STRIP_CLEAR", 1.32)
     mos_array.draw(array, pdk.rules(array.kit))
+
+
+# 1.8 V ARRAYS
+THIN = {    # case -> model, gate, diffusion contact and ring tap layers, and whether it sits in an n-well
+    "input_nmos_1v8": ("sky130_fd_pr__nfet_01v8", "nmos", "ndc", "psubdiff", False),
+    "input_pmos_1v8": ("sky130_fd_pr__pfet_01v8", "pmos", "pdc", "nsubdiff", True),
+}
+
+
+@pytest.mark.parametrize("case", THIN)
+def test_thin_array_is_painted_on_thin_oxide_layers(cases, case):
+    model, gate, contact, tap, in_well = THIN[case]
+    array = record.load(cases / f"{case}.toml")
+    assert array.model == model
+    rules = pdk.rules(array.kit)
+    drawing = mos_array.draw(array, rules)
+    assert not [r for r in drawing.rects if r[0].startswith("mv")]
+
+    # one unit of two fingers between two dummies, each finger at the shortest gate
+    gates = [r for r in drawing.rects if r[0] == gate]
+    assert len(gates) == 4
+    assert {round(r[3] - r[1], 6) for r in gates} == {rules["poly.1a"]}
+    assert len([r for r in drawing.rects if r[0] == contact]) == 5
+
+    ring = drawing.ring
+    sides = [r for r in drawing.rects if r[0] == tap]
+    assert min(r[1] for r in sides) == ring.outer[0] and max(r[3] for r in sides) == ring.outer[2]
+    wells = [r for r in drawing.rects if r[0] == "nwell"]
+    if in_well:
+        assert len(wells) == 1
+        assert ring.outer[0] - wells[0][1] >= rules["difftap.10"]
+    else:
+        assert not wells
+
+
+@pytest.mark.parametrize("case", THIN)
+def test_every_poly_contact_is_enclosed_by_its_gate_bar(cases, case):
+    # a 0.15 um dummy gate is narrower than its poly contact, so its bar is widened
+    array = record.load(cases / f"{case}.toml")
+    rules = pdk.rules(array.kit)
+    drawing = mos_array.draw(array, rules)
+    bars = [r for r in drawing.rects if r[0] == "poly"]
+    margin = rules["licon.8"] - 1e-9
+    for _, x0, y0, x1, y1 in (r for r in drawing.rects if r[0] == "polycont"):
+        assert any(bar[1] <= x0 - margin and x1 + margin <= bar[3] and bar[2] <= y0 and y1 <= bar[4] for bar in bars)
+
+
+@pytest.mark.parametrize("change, error, message", [
+    ({"l": 0.1}, record.RecordError, "row 0 (DAD): l = 0.1 um is shorter than rule poly.1a"),
+    ({"finger_w": 0.3}, record.RecordError, "row 0 (DAD): finger_w = 0.3 um is narrower than rule difftap.2"),
+    ({"kind": "nmos"}, record.RecordError, "row 0 (DAD): l = 0.15 um is shorter than rule poly.1b"),
+    ({"kind": "nfet_01v8"}, pdk.PdkError, "kit sky130 has no 'nfet_01v8' device"),
+    ({"kit": "nokit"}, pdk.PdkError, "unknown kit 'nokit'"),
+])
+def test_bad_thin_record_is_refused(cases, change, error, message):
+    data = record.read_toml(cases / "input_nmos_1v8.toml")
+    with pytest.raises(error, match=re.escape(message)):
+        record.parse({**data, **change})
+
+
+@pytest.mark.parametrize("case", THIN)
+def test_thin_array_gds_has_no_hvi_marker(cases, thin_gds, case):
+    layout = db.Layout()
+    layout.read(str(thin_gds[case]))
+    top = layout.top_cell()
+
+    def count(layer, datatype):
+        index = layout.find_layer(layer, datatype)
+        return 0 if index is None else sum(1 for _ in top.begin_shapes_rec(index))
+
+    assert count(75, 20) == 0
+    assert (count(64, 20) > 0) == THIN[case][4]
+    texts = {shape.text.string for index in layout.layer_indexes()
+             for shape in top.shapes(index).each(db.Shapes.STexts)}
+    assert texts == set(record.load(cases / f"{case}.toml").ports)

@@ -38,3 +38,16 @@ def test_fingers_carry_their_row_sizes(root):
     for index, row in enumerate(array.rows):
         dummies = re.findall(rf"^XMD{index}_\d .* W=(\S+) L=(\S+)$", text, re.M)
         assert {(float(w), float(l)) for w, l in dummies} == {(row.finger_w, row.l)}
+
+
+def test_thin_array_lists_its_fingers_and_dummies(cases):
+    array = record.load(cases / "input_pmos_1v8.toml")
+    lines = netlist.array_netlist(array, "tests/cases/input_pmos_1v8.toml").splitlines()
+    assert lines[1:] == [
+        ".subckt input_pmos_1v8 in_b in vddl",
+        "XMD0_1 vddl vddl vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15",
+        "XMIP_1a in_b in vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15",
+        "XMIP_1b in_b in vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15",
+        "XMD0_2 vddl vddl vddl vddl sky130_fd_pr__pfet_01v8 W=2 L=0.15",
+        ".ends input_pmos_1v8",
+    ]

@@ -9,6 +9,8 @@ from .pdk import kit_file
 MAGIC_LAYERS = {
     "mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvndc", "mvpdc",
     "mvpsubdiff", "mvpsubdiffcont", "mvnsubdiff", "mvnsubdiffcont", "nwell",
+    "ndiff", "pdiff", "nmos", "pmos", "ndc", "pdc",
+    "psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont",
     "poly", "polycont", "xhrpoly", "xpc", "locali", "viali", "metal1", "m2contact", "metal2",
     "m3contact", "metal3",
 }

@@ -1,4 +1,5 @@
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 KITS = {
@@ -6,11 +7,25 @@ KITS = {
         "grid": 0.005,
 
         # DIFFUSION AND TAP
+        # The periphery rules list difftap.14 to difftap.23 and nwell.8 with an hv prefix.
+        "difftap.1": 0.15,        # diffusion or tap width
+        "difftap.2": 0.42,        # thin-oxide channel width
+        "difftap.3": 0.27,        # diffusion or tap to diffusion or tap
+        "difftap.8": 0.18,        # n-well enclosure of thin-oxide p+ diffusion
+        "difftap.10": 0.18,       # n-well enclosure of thin-oxide n+ tap
         "difftap.14": 0.29,       # thick-oxide diffusion width
         "difftap.15b": 0.37,      # thick-oxide n+ diffusion to p+ tap
         "difftap.19": 0.33,       # n-well enclosure of thick-oxide n+ tap
+        "difftap.22": 0.18,       # HVI enclosure of thick-oxide diffusion or tap
+        "difftap.23": 0.18,       # thin-oxide diffusion or tap to the HVI marker
+
+        # NWELL
+        "nwell.1": 0.84,
+        "nwell.2a": 1.27,         # n-well to n-well outside the HVI marker
+        "nwell.8": 2.00,          # n-well inside the HVI marker to an n-well on another net
 
         # POLY
+        "poly.1a": 0.15,          # poly width, the shortest thin-oxide gate
         "poly.2": 0.21,
         "poly.4": 0.075,          # field poly to diffusion
         "poly.7": 0.25,           # diffusion beyond gate
@@ -23,6 +38,7 @@ KITS = {
         "licon.1c": 2.00,         # contact length on a precision poly resistor
         "licon.5c": 0.06,         # diffusion enclosure, two opposite sides
         "licon.7": 0.12,          # tap enclosure, one direction
+        "licon.8": 0.05,          # poly enclosure
         "licon.8a": 0.08,         # poly enclosure, two opposite sides
         "licon.11": 0.055,        # diffusion contact to gate
         "licon.14": 0.19,         # poly contact to diffusion
@@ -45,8 +61,31 @@ DEVICES = {
     "sky130": {
         "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
         "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
+        "nmos_1v8": "sky130_fd_pr__nfet_01v8",
+        "pmos_1v8": "sky130_fd_pr__pfet_01v8",
         "res_high_po": "sky130_fd_pr__res_high_po",
     },
+}
+
+
+@dataclass(frozen=True)
+class Mos:
+    length: str             # rule of the shortest gate
+    width: str              # rule of the narrowest finger
+    ring_space: str         # rule of source or drain diffusion to the guard ring's tap
+    well: str = None        # rule of the n-well around an n+ tap ring; None for a p+ ring in the substrate
+
+
+# MOS KINDS OF AN ARRAY
+# Magic draws the HVI marker around the mv layers of the thick-oxide kinds. The 1.8 V kinds are
+# painted on the thin-oxide layers and must keep difftap.23 from that marker. Around a thick p+ ring
+# Magic widens the marker to 0.84 um, so it ends 0.215 um outside the ring and a 1.8 V ring needs
+# 0.395 um from it. Only the kit's full KLayout deck checks difftap.23, not signoff's decks.
+MOS = {
+    "nmos": Mos("poly.1b", "difftap.14", "difftap.15b"),
+    "pmos": Mos("poly.1b", "difftap.14", "difftap.15b", "difftap.19"),
+    "nmos_1v8": Mos("poly.1a", "difftap.2", "difftap.3"),
+    "pmos_1v8": Mos("poly.1a", "difftap.2", "difftap.3", "difftap.10"),
 }
 
 # GATE OXIDE

@@ -92,8 +92,8 @@ def parse(data, where="record"):
     rules = pdk.rules(kit)
     kind = need(data, "kind", str, where)
     pdk.device_model(kit, kind)
-    if kind not in ("nmos", "pmos"):
-        raise RecordError(f"{where}: an array holds nmos or pmos, not {kind}")
+    if kind not in pdk.MOS:
+        raise RecordError(f"{where}: an array holds one of {', '.join(pdk.MOS)}, not {kind}")
 
     ports = tuple(need(data, "ports", list, where))
     nets = tuple(data.get("nets", []))
@@ -109,7 +109,7 @@ def parse(data, where="record"):
     ring = net(need(data, "ring", str, where), "ring")
     off = net(need(data, "off", str, where), "off rail")
     bulk = net(need(data, "bulk", str, where), "bulk")
-    rows = _rows(data, rules, where)
+    rows = _rows(data, rules, pdk.MOS[kind], where)
 
     table = need(data, "devices", dict, where)
     for row in rows:
@@ -181,7 +181,7 @@ def _exits(data, ports, ring, where):
     return {port: exits.get(port, "both") for port in ports}
 
 
-def _rows(data, rules, where):
+def _rows(data, rules, mos, where):
     """Rows as `rows = [patterns]` or as `[[row]]` tables; a top-level l or finger_w is the default of every row."""
     if "rows" in data and "row" in data:
         raise RecordError(f"{where}: give the rows as rows or as [[row]] tables, not both")
@@ -215,10 +215,10 @@ def _rows(data, rules, where):
             else:
                 raise RecordError(f"{here} ({pattern}): missing {key}, neither in the row nor as a top-level default")
             values[key] = positive(need(source, key, float, here), key, here)
-        if values["l"] < rules["poly.1b"]:
-            raise RecordError(f"{here} ({pattern}): l = {values['l']} um is shorter than rule poly.1b")
-        if values["finger_w"] < rules["difftap.14"]:
-            raise RecordError(f"{here} ({pattern}): finger_w = {values['finger_w']} um is narrower than rule difftap.14")
+        if values["l"] < rules[mos.length]:
+            raise RecordError(f"{here} ({pattern}): l = {values['l']} um is shorter than rule {mos.length}")
+        if values["finger_w"] < rules[mos.width]:
+            raise RecordError(f"{here} ({pattern}): finger_w = {values['finger_w']} um is narrower than rule {mos.width}")
         align = table.get("align", "centre")
         if align not in ("left", "centre", "right"):
             raise RecordError(f"{here} ({pattern}): align is left, centre or right, not {align!r}")

@@ -1,6 +1,13 @@
 from dataclasses import dataclass
 
-TAP = {"nmos": ("mvpsubdiff", "mvpsubdiffcont"), "pmos": ("mvnsubdiff", "mvnsubdiffcont")}
+from ..pdk import MOS
+
+TAP = {
+    "nmos": ("mvpsubdiff", "mvpsubdiffcont"),
+    "pmos": ("mvnsubdiff", "mvnsubdiffcont"),
+    "nmos_1v8": ("psubdiff", "psubdiffcont"),
+    "pmos_1v8": ("nsubdiff", "nsubdiffcont"),
+}
 
 
 @dataclass
@@ -28,8 +35,9 @@ def draw_ring(drawing, rules, kind, x0, y0, x1, y1):
             drawing.rect(layer, sx0, sy0, sx1, sy1)
         for layer in (contact, "viali"):
             drawing.rect(layer, sx0 + enclosure, sy0 + enclosure, sx1 - enclosure, sy1 - enclosure)
-    if kind == "pmos":
-        grow = rules["difftap.19"] + 0.07
+    well = MOS[kind].well
+    if well:
+        grow = rules[well] + 0.07
         drawing.rect("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     label_box = (outer[0], (y0 + y1) / 2 - width / 2, x0, (y0 + y1) / 2 + width / 2)
     return Ring((x0, y0, x1, y1), outer, x0 - width / 2, x1 + width / 2, label_box)

@@ -1,12 +1,15 @@
 from dataclasses import dataclass, field
 
 from ..magic import Drawing, LayoutError, check_margins
+from ..pdk import MOS
 from ..record import DUMMY
 from .guard_ring import draw_ring, draw_strip
 
 LAYERS = {
     "nmos": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndc"},
     "pmos": {"diff": "mvpdiff", "gate": "mvpmos", "contact": "mvpdc"},
+    "nmos_1v8": {"diff": "ndiff", "gate": "nmos", "contact": "ndc"},
+    "pmos_1v8": {"diff": "pdiff", "gate": "pmos", "contact": "pdc"},
 }
 
 # DRAWN MARGINS, EACH ABOVE ITS RULE
@@ -34,14 +37,17 @@ class Dims:
     gate_top: float
     via: float
     pad: float
+    bar_half: float
 
 
-def _dims(rules):
+def _dims(rules, kind):
     contact = rules["licon.1"]
+    bar_half = contact / 2 + rules["licon.8"]
     checks = [
         (CONTACT_GAP, "licon.11"), (CONTACT_END, "licon.5c"), (GATE_EXT, "poly.4"),
         (GATE_EXT + (BAR - contact) / 2, "licon.14"), ((BAR - contact) / 2, "licon.8a"),
-        (RING_CLEAR, "difftap.15b"), (contact + 2 * CONTACT_GAP, "poly.2"), (contact + 2 * CONTACT_GAP, "poly.7"), (TRACK_PITCH - rules["via.1a"] - 2 * rules["via.5a"], "met2.2"),
+        (RING_CLEAR, MOS[kind].ring_space), (contact + 2 * CONTACT_GAP, "poly.2"), (contact + 2 * CONTACT_GAP, "poly.7"), (TRACK_PITCH - rules["via.1a"] - 2 * rules["via.5a"], "met2.2"),
+        (contact + 2 * CONTACT_GAP - (2 * bar_half - rules["poly.1a"]) / 2, "poly.2"),
     ]
     check_margins(rules, checks)
     return Dims(
@@ -54,6 +60,7 @@ def _dims(rules):
         gate_top=-GATE_EXT - (BAR - contact) / 2,       # top of the poly contact in the gate bar
         via=rules["via.1a"] + 2 * rules["via.4a"],      # via1 as Magic draws it
         pad=rules["via.1a"] + 2 * rules["via.5a"],      # met1 and met2 landing of a via1
+        bar_half=bar_half,
     )
 
 
@@ -165,7 +172,7 @@ def _strip_tracks(record, row):
 
 def draw(record, rules):
     layers = LAYERS[record.kind]
-    dims = _dims(rules)
+    dims = _dims(rules, record.kind)
     contact, strip_w, pad, via = dims.contact, dims.strip, dims.pad, dims.via
     widths = [row.finger_w for row in record.rows]
     rows = [_row(record, row.pattern, row.l, strip_w, rules.snap) for row in record.rows]
@@ -257,7 +264,8 @@ def draw(record, rules):
         for xc, x0, x1, net, dummy in row.gates:
             half = contact / 2
             top = dims.gate_top
-            rect(index, "poly", x0, -GATE_EXT - BAR, x1, -GATE_EXT)
+            # a dummy gate shorter than its poly contact gets a bar wide enough to enclose the contact
+            rect(index, "poly", min(x0, xc - dims.bar_half), -GATE_EXT - BAR, max(x1, xc + dims.bar_half), -GATE_EXT)
             rect(index, "polycont", xc - half, top - contact, xc + half, top)
             rect(index, "locali", xc - dims.pad_half, top - contact - rules["li.5"], xc + dims.pad_half, top + rules["li.5"])
             if dummy == "end" and net == record.ring:
