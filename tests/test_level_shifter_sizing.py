@@ -85,3 +85,17 @@ def test_currents_against_a_dc_simulation_at_sf_3v6_cold(design, tmp_path):
     assert 0.67 < found["md_ua"][0] / hand["pulldown_ua"] < 1.5
     assert 0.67 < found["mx_ua"][0] / hand["latch_ua"] < 1.5
     assert 0.67 < (found["md_ua"][0] / found["mx_ua"][0]) / hand["ratio"] < 1.5
+
+
+def test_committed_record_is_what_sizing_writes(root, design):
+    path = root / "designs" / "level_shifter.toml"
+    assert path.read_text() == circuit.dumps(design, level_shifter.HEADER)
+
+
+def test_delay_against_the_hand_edges_at_tt(root, design, tmp_path):
+    """The slow edges go through a latch PMOS charging the gates on x, then through the inverter on x."""
+    deck = (root / "benches" / "switching.sp").read_text().replace(".control", ".param vddl=1.8\n.control", 1)
+    found = ngspice.run(deck, tmp_path, timeout=600, includes=[root / "cells" / "level_shifter.spice"])
+    hand = design["analysis"]["tt"]
+    assert found["polarity_ok"][0] == 1
+    assert 0.5 < found["delay_ns"][0] / (hand["x_rise_ns"] + hand["out_b_edge_ns"]) < 2

@@ -10,6 +10,7 @@ ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor",
           "bias_nmos", "replica_pmos", "supply_pmos", "mirror_pmos_diode"]
 RESISTORS = ["poly_resistor"]
 CIRCUITS = ["ota_rlcmfb", "ota_conventional"]
+SHIFTERS = ["level_shifter"]        # no layout yet, so no dummies in the netlist
 BLOCKS = ["ota_rlcmfb", "ota_conventional"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
@@ -31,6 +32,10 @@ def build_cells(root):
         floorplan = f"designs/{name}_floorplan.toml"
         dummies = placer.dummy_lines(placer.load(root / floorplan, root))
         (root / "cells" / f"{name}.spice").write_text(circuit.netlist(ota, source, dummies, floorplan))
+        print(f"cells/{name}.spice")
+    for name in SHIFTERS:
+        source = f"designs/{name}.toml"
+        (root / "cells" / f"{name}.spice").write_text(circuit.netlist(circuit.load(root / source), source))
         print(f"cells/{name}.spice")
 
 
@@ -81,6 +86,14 @@ def build_benches(root):
     for name, context in ota_decks(root).items():
         (root / "benches" / f"{name}.sp").write_text(benches.render(f"{name}.sp.j2", context))
         print(f"benches/{name}.sp")
+
+    source = "designs/level_shifter.toml"
+    shifter = circuit.load(root / source)
+    wiring = record.read_toml(root / source)
+    context = benches.switching_context(shifter, ota, "designs/ota_rlcmfb.toml",
+                                        {"en": wiring["wire_en_ff"], "en_b": wiring["wire_en_b_ff"]})
+    (root / "benches" / "switching.sp").write_text(benches.render("switching.sp.j2", context))
+    print("benches/switching.sp")
 
 
 STEPS = {"cells": build_cells, "layouts": build_layouts, "benches": build_benches}

@@ -117,6 +117,28 @@ def ota_context(ota, reference=None, limits=None):
     return context
 
 
+# SWITCHING BENCH TIMES (us), one edge of each kind after both supplies have settled
+SWITCHING = {"ramp_us": 1, "powerup_check_us": 2, "vddl_start_us": 3, "vddl_end_us": 4, "before_check_us": 5,
+             "rise_us": 6, "rise_end_us": 6.001, "high_check_us": 7, "fall_us": 8, "fall_end_us": 8.001,
+             "after_check_us": 9, "stop_us": 9.5, "step_ns": 0.5}
+
+
+def switching_context(shifter, ota, ota_source, wiring_ff):
+    """The shifter, and as its load every switch of the OTA whose gate is on en or en_b, with the rest of
+    each switch on the rail that turns it off or on, as in the OTA."""
+    outputs = {"en": "out", "en_b": "out_b"}
+    lines = []
+    for device in ota.devices.values():
+        if device.gate in outputs:
+            rail = "vss" if device.kind == "nmos" else "vdd"
+            load = replace(device, name=f"load_{device.name}", drain=rail, gate=outputs[device.gate], source=rail, bulk=rail)
+            lines += circuit.finger_lines(ota, load)
+    if not lines:
+        raise record.RecordError(f"{ota_source}: no switch has its gate on en or en_b")
+    return {"cell": shifter.cell, "ports": list(shifter.ports), "ota_source": ota_source, "load_lines": lines,
+            "wire_out_ff": f"{wiring_ff['en']:g}", "wire_out_b_ff": f"{wiring_ff['en_b']:g}", **SWITCHING}
+
+
 def together_limits(path):
     """The bounds of the rows that a mismatch sample must meet together, from the locked limits file."""
     data = record.read_toml(path, "limits file")

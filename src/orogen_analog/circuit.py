@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import pdk, record
 
-MOS_KINDS = ("nmos", "pmos")
+MOS_KINDS = ("nmos", "pmos", "nmos_1v8", "pmos_1v8")
 
 
 class CircuitError(ValueError):
@@ -74,8 +74,9 @@ def parse(data, where="record"):
     ports = tuple(_name(port, where) for port in _need(data, "ports", list, where))
     if len(set(ports)) != len(ports):
         raise CircuitError(f"{where}: a port is listed twice")
-    iref = _positive(data, "iref_ua", where)
-    cl = _positive(data, "cl_pf", where)
+    # an OTA's bench reference current and load; a level shifter has neither
+    iref = _positive(data, "iref_ua", where) if "iref_ua" in data else None
+    cl = _positive(data, "cl_pf", where) if "cl_pf" in data else None
 
     devices = {}
     for entry in _need(data, "device", list, where):
