@@ -139,6 +139,15 @@ def switching_context(shifter, ota, ota_source, wiring_ff):
             "wire_out_ff": f"{wiring_ff['en']:g}", "wire_out_b_ff": f"{wiring_ff['en_b']:g}", **SWITCHING}
 
 
+def enable_context(buffer_ports, ota):
+    """Window of the enable bench: twice the longest hand start-up of the bias, at a step of a few ns."""
+    startup = max(figures["startup_us"] for figures in ota.analysis.values())
+    edge = 1.0
+    return {"cell": "ota_buffer", "ports": list(buffer_ports), "iref_ua": f"{ota.iref_ua:g}", "cl_pf": f"{ota.cl_pf:g}",
+            "startup_us": f"{startup:.3g}", "edge_us": f"{edge:g}", "edge_end_us": f"{edge + 0.001:g}",
+            "stop_us": f"{edge + 2 * startup:.3g}", "step_ns": 2}
+
+
 def together_limits(path):
     """The bounds of the rows that a mismatch sample must meet together, from the locked limits file."""
     data = record.read_toml(path, "limits file")

@@ -15,9 +15,9 @@ xpref_cas pref_cas pref_cas pref vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=20
 {%- endmacro %}
 
 {#- One IREF output into node; i(vref_TAG) is the reference current that the copy draws. -#}
-{% macro iref_output(tag, node) -%}
-xpout_{{ tag }} pout_{{ tag }} pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=20
-xpcas_{{ tag }} pcas_{{ tag }} pref_cas pout_{{ tag }} vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=20
+{% macro iref_output(tag, node, size="W=40 L=20") -%}
+xpout_{{ tag }} pout_{{ tag }} pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size }}
+xpcas_{{ tag }} pcas_{{ tag }} pref_cas pout_{{ tag }} vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size }}
 vref_{{ tag }} pcas_{{ tag }} {{ node }} 0
 {%- endmacro %}
 
