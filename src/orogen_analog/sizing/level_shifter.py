@@ -4,7 +4,7 @@ from .. import circuit, pdk
 from .common import KIT, Devices, SizingError, corners
 
 PULLDOWN = (5.0, 1.0, 2.5)      # W, L and finger of MD1 and MD2
-LATCH = (1.0, 2.0, 0.5)         # W, L and finger of MX1 and MX2, long and narrow so the pull-downs stay small
+LATCH = (2.0, 2.0, 0.5)         # W, L and finger of MX1 and MX2, long so the pull-downs stay small
 INVERTER_L = 1.0
 INVERTER_FINGER = 5.0
 # The output inverters drive the gates of the OTA's switches, so each edge at out and out_b should take
