@@ -234,8 +234,9 @@ those commits (``doc/ota_rlcmfb.md``).
      - The sizing code writes C(nb), Vgs(MB) and the start-up time to every corner of
        ``designs/ota_rlcmfb.toml``: 7.3 to 7.8 pF and 17.4 to 27.4 us by hand, the longest at
        ss_2v7_cold (``tests/test_sizing.py`` holds C(nb) within 0.6 to 0.9 of Cox over the gate
-       area). The enable bench and the start-up aid are not built yet:
-       ``plan:row:level_shifter:enable_settle`` and ``plan:cell:ota_buffer`` in ``signoff/pending``.
+       area). ``benches/enable.sp`` takes its window (twice the longest estimate, 57 us) and a 2 ns
+       step from it; the settle reads 5.9 to 12.3 us on the schematic. The start-up aid is not
+       built yet: ``plan:row:level_shifter:enable_settle`` in ``signoff/pending``.
    * - V2
      - The edges at vout follow Rs and CL, so a Verilog-A model with SR+ and SR- swapped still
        matches both edges at tt.
@@ -249,8 +250,11 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - The bench loads the shifter with kit MOS instances of the switches, sized from
        ``designs/ota_rlcmfb.toml``, plus the extracted wiring on en and en_b.
-     - Not built yet: ``level_shifter:spec:switching`` and ``plan:cell:level_shifter`` in
-       ``signoff/pending``.
+     - ``benches/switching.sp`` loads ``out_b`` with kit instances of SNB, SVB, SD and SCH and
+       ``out`` with SIB and SC, sized from ``designs/ota_rlcmfb.toml``, plus 18.45 and 37.27 fF of
+       extracted wiring; switching is met on the schematic at every corner and sample
+       (``doc/level_shifter.md``). After extraction it waits for the layout:
+       ``level_shifter:spec:switching`` in ``signoff/pending``.
    * - V4
      - slew_over_conventional, fom_ls and follower_bw cannot move with the M5/M6 mirror, because
        the edge at vout is ln 4 Rs CL; out_of_reach is a key of a locked row.

@@ -12,7 +12,9 @@ The OTAs `ota_rlcmfb` and `ota_conventional` are laid out whole: a placer under
 `designs/` and routes between them, and both pass DRC and LVS and are extracted with wire
 resistance (`doc/ota_rlcmfb.md`). The five primitives (`pair_nmos`, `mirror_nmos`, `mirror_pmos`,
 `triode_resistor` and `poly_resistor`) sign off alone as well (`doc/primitives.md`). The level
-shifter is next. Everything not built or not met yet is listed in `signoff/pending`.
+shifter and `ota_buffer`, the OTA behind it, are sized and simulated as schematics, and their
+layouts are next (`doc/level_shifter.md`). Everything not built or not met yet is listed in
+`signoff/pending`.
 
 ## Commands
 
@@ -75,6 +77,7 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/ota_rlcmfb.md` | the OTA's sizing, layout and figures over the corners, schematic and extracted |
 | `doc/primitives.md` | the primitives, their benches and figures after extraction, and the own layout check |
+| `doc/level_shifter.md` | the level shifter and `ota_buffer`: sizing, benches and figures on the schematic |
 | `build/` | GDS and sign-off runs, never committed |
 
 ## CI time
