@@ -58,3 +58,67 @@ def test_enable_without_vddl_fails(root, cases, tmp_path):
     text = buffer(cases).replace(" en_1v8 vddl\n", " en_1v8\n", 1)
     with pytest.raises(ngspice.SimulationError):
         run(root, tmp_path, "enable.sp", text)
+
+
+# IOFF AGAINST EACH DEVICE ALONE
+# The bench's op gives every node of the buffer in power-down. A second deck holds each device of the
+# buffer alone between voltage sources at those nodes. What the supplies and ibias put in leaves by vss,
+# through the off devices of each path, so the currents of every device into vss must add up to ioff.
+# Summed at the supply nodes instead, a leak through an on device and an off one in series is lost,
+# because the node between them is held.
+BENCH_NODES = {"vdd": "vdd_dut", "vss": "vss", "inp": "inp", "inn": "vo", "vo": "vo", "vout": "vout",
+               "ibias": "ibias", "en_1v8": "en_1v8", "vddl": "vddl_dut"}
+
+
+def subcircuits(*paths):
+    found = {}
+    for path in paths:
+        name = None
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields or line.startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt":
+                name, found[fields[1]] = fields[1], {"ports": fields[2:], "lines": []}
+            elif fields[0].lower() == ".ends":
+                name = None
+            elif name:
+                found[name]["lines"].append(fields)
+    return found
+
+
+def flat_devices(cells, cell, nodes, prefix):
+    """Kit devices of cell with every net named as the op prints it."""
+    devices = []
+    for fields in cells[cell]["lines"]:
+        model = next(index for index, field in enumerate(fields) if index and (field.startswith("sky130_fd_pr__") or field in cells))
+        local = {port: nodes[port] for port in cells[cell]["ports"]}
+        nets = [local.get(net, f"{prefix}{net}") for net in fields[1:model]]
+        if fields[model] in cells:
+            inner = dict(zip(cells[fields[model]]["ports"], nets))
+            devices += flat_devices(cells, fields[model], inner, f"{prefix}{fields[0].lower()}.")
+        else:
+            devices.append((fields[0], nets, fields[model:]))
+    return devices
+
+
+def test_ioff_against_each_device_alone_at_ff_2v7_hot(root, tmp_path):
+    settings = {"corner": "ff", "vdd": 2.7, "temp": 125}
+    cells = [root / "cells" / "level_shifter.spice", root / "cells" / "ota_buffer.spice"]
+    deck = (root / "benches" / "enable.sp").read_text()
+    deck = deck[:deck.index(".control")] + ".param vddl=1.98\n.control\nop\n" \
+        "let ioff_na = (i(vsup) + i(vsupl) + i(vref_dut)) * 1e9\nprint ioff_na\nprint all\n.endc\n.end\n"
+    voltages = ngspice.run(deck, tmp_path / "bench", includes=cells, **settings)
+
+    devices = flat_devices(subcircuits(*cells), "ota_buffer", BENCH_NODES, "xdut.")
+    nets = sorted({net for _, nets, _ in devices for net in nets})
+    lines = ["* each device of ota_buffer alone, its nodes held at the bench's power-down op"]
+    lines += [f"vn{index} n{index} 0 {voltages[net][0]:.9g}" for index, net in enumerate(nets)]
+    number = {net: index for index, net in enumerate(nets)}
+    for name, device_nets, rest in devices:
+        lines.append(f"x{name}_alone {' '.join(f'n{number[net]}' for net in device_nets)} {' '.join(rest)}")
+    lines += [".control", "op", f"let alone_na = i(vn{number['vss']}) * 1e9", "print alone_na", ".endc", ".end"]
+    alone = ngspice.run("\n".join(lines) + "\n", tmp_path / "alone", **settings)
+
+    assert len(devices) > 100
+    assert 0.5 < alone["alone_na"][0] / voltages["ioff_na"][0] < 2

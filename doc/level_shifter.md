@@ -49,7 +49,7 @@ The kit's sf corner gives nfet_g5v0d10v5 a lower and pfet_g5v0d10v5 a higher thr
 | switching | vdd ramps in 1 us with vddl and `in` at 0 V, vddl ramps at 3 us, `in` rises at 6 us and falls at 8 us; `out` and `out_b` loaded with kit instances of the OTA's switches, sized from `designs/ota_rlcmfb.toml`, and the extracted wiring of en and en_b (18.45 and 37.27 fF at 05c6766) | `powerup_off`, `polarity_ok` (both outputs within 10 % of their rails at fixed times), `delay_ns` (the slowest of the four output edges) |
 | enable | `ota_buffer` as a follower into 2 pF, `en_1v8` low at the operating point, then rising at 1 us with vout held at vss by a bench switch until the edge; a window of twice the longest hand start-up at a 2 ns step | `ioff_na` (vdd and vddl pins and the bench's IREF copy), `settle_us` (the last time that vout lies outside 1 % of its final value) |
 
-The enable bench feeds ibias from an IREF copy of W = 4 um, L = 2 um. In power-down ibias rises to vdd, and the 40/20 um copy of the OTA's benches then holds enough charge on its own nodes to hand nb some 0.5 mA at the edge. Before the latch was widened, vout settled in 1.15 us at tt with the 40/20 um copy and in 9.65 us with the small one. The first figure is the bench's, not the OTA's, so the small copy stays. `tests/test_shifter_benches.py` runs both decks on ideal stand-ins: the slower output in both orders, outputs just inside and just outside the 10 % rail band, ioff summed from known currents, settle against ln 100 R C, and a stand-in with a port missing, which must fail.
+The enable bench feeds ibias from an IREF copy of W = 4 um, L = 2 um. In power-down ibias rises to vdd, and the 40/20 um copy of the OTA's benches then holds enough charge on its own nodes to hand nb some 0.5 mA at the edge. Before the latch was widened, vout settled in 1.15 us at tt with the 40/20 um copy and in 9.65 us with the small one. The first figure is the bench's, not the OTA's, so the small copy stays. `tests/test_shifter_benches.py` holds ioff at ff_2v7_hot against a second deck in which each device of the buffer stands alone between sources at the bench's power-down node voltages, and the currents of all devices into vss add up to 1.05 nA against the bench's 1.06 nA. It also runs both decks on ideal stand-ins: the slower output in both orders, outputs just inside and just outside the 10 % rail band, ioff summed from known currents, settle against ln 100 R C, and a stand-in with a port missing, which must fail.
 
 ## Figures on the schematic
 
@@ -90,4 +90,3 @@ D2 keeps the skew capacitors of the first sizing, because the wiring of a layout
 - Neither cell has a layout, so no row is met after extraction. The area row, the own check of the 1.8 V spacing to the HVI marker (which signoff's DRC does not check, design review P11) and the extraction wait for it.
 - `enable_settle` (at most 2 us) reads 5.9 to 12.3 us. Meeting it needs a start-up aid on nb inside `ota_rlcmfb` (design review V1), which would change the signed-off OTA. No attempt has been made yet.
 - The fault `pulldown_small` needs the layout, because a fault must turn a met row into a failed one.
-- ioff at ff_2v7_hot against a second simulation that sums the off-current of each device alone is not done yet.
