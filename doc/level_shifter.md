@@ -85,8 +85,21 @@ The stretch row `delay` (at most 20 ns) read 26.0 ns at ss_2v7_hot with the firs
 
 D2 keeps the skew capacitors of the first sizing, because the wiring of a layout will add its own imbalance between x and xb.
 
+## Start-up attempts
+
+The stretch row `enable_settle` (at most 2 us) reads 5.9 to 12.3 us. The hand start-up C(nb) Vgs(MB)/IREF says why: after the edge only IREF charges the 7.3 to 7.8 pF of gates on nb (design review V1). Three attempts put a bounded charge onto nb at the edge through a MOS capacitor from en to nb inside `ota_rlcmfb` (nfet_g5v0d10v5 fingers of 10/8 um, gate on en, source and drain on nb). Each is `signoff sim signoff/level_shifter.toml enable --schematic` on a copy whose `cells/ota_buffer.spice` carries the fingers; none is kept, because each changes the signed-off OTA and none meets the row at every corner.
+
+| attempt | kick capacitor | settle, worst (us) | corners over 2 us |
+|---|---|---|---|
+| none | | 12.3 at ss_2v7_cold | 12 of 12 |
+| K3 | 3 fingers, about 0.7 pF | 12.0 at ss_2v7_cold | 12 of 12 |
+| K6 | 6 fingers, about 1.4 pF | 10.9 at ss_2v7_cold | 11 of 12 |
+| K12 | 12 fingers, about 2.8 pF | 7.3 at ss_2v7_cold | 4 of 12 (ss_2v7_cold, sf_2v7_cold, tt_2v7, fs_3v6_cold) |
+
+With K12 the settle is 0.15 to 0.8 us at eight corners, so the charge is of the right size where it reaches nb. At the cold corners and at 2.7 V it does not. en rises 2 to 5 ns after `in`, but en_b falls only after x has risen, 7 to 18 ns after `in`, and SNB holds nb at vss until then and drains part of the kick. The charge that nb needs is also largest cold, where Vgs(MB) is highest. An aid that acts after SNB has let go (a kick from the falling en_b through an inverting stage, or en_b taken from en so that the two edges meet) is the next attempt.
+
 ## Open
 
 - Neither cell has a layout, so no row is met after extraction. The area row, the own check of the 1.8 V spacing to the HVI marker (which signoff's DRC does not check, design review P11) and the extraction wait for it.
-- `enable_settle` (at most 2 us) reads 5.9 to 12.3 us. Meeting it needs a start-up aid on nb inside `ota_rlcmfb` (design review V1), which would change the signed-off OTA. No attempt has been made yet.
+- `enable_settle` (at most 2 us) reads 5.9 to 12.3 us, and the best of three attempts 7.3 us (see Start-up attempts). A kept aid changes the signed-off OTA.
 - The fault `pulldown_small` needs the layout, because a fault must turn a met row into a failed one.
