@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from orogen_analog import ngspice
@@ -16,11 +18,25 @@ def shifter(cases, out_ns=5, out_b_ns=5, offset=0.0):
 
 
 # SWITCHING
+def rc_delay_ns(tau_ns, ramp_ns=1.0):
+    """From the middle of a ramp of ramp_ns to the middle of its response through an RC of tau_ns."""
+    def response(t):
+        if t <= ramp_ns:
+            return (t - tau_ns * (1 - math.exp(-t / tau_ns))) / ramp_ns
+        return 1 - tau_ns / ramp_ns * (math.exp(ramp_ns / tau_ns) - 1) * math.exp(-t / tau_ns)
+    low, high = 0.0, 20 * tau_ns
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if response(middle) < 0.5 else (low, middle)
+    return low - ramp_ns / 2
+
+
 @pytest.mark.parametrize("out_ns, out_b_ns", [(5, 12), (12, 5)])
 def test_delay_is_the_slower_output(root, cases, tmp_path, out_ns, out_b_ns):
     found = run(root, tmp_path, "switching.sp", shifter(cases, out_ns, out_b_ns))
     assert found["polarity_ok"][0] == 1
-    assert found["delay_ns"][0] == pytest.approx(12, abs=0.1)
+    # the bench's 5 ns step keeps each crossing within 0.2 ns
+    assert found["delay_ns"][0] == pytest.approx(rc_delay_ns(12), abs=0.2)
 
 
 @pytest.mark.parametrize("offset, expected", [(0.09, 1), (0.11, 0)])

@@ -118,9 +118,11 @@ def ota_context(ota, reference=None, limits=None):
 
 
 # SWITCHING BENCH TIMES (us), one edge of each kind after both supplies have settled
+# A 5 ns step moves the delays by 0.1 ns against a 0.5 ns step on the schematic, and runs the extracted
+# cell many times faster; the edges themselves take the steps that they need.
 SWITCHING = {"ramp_us": 1, "powerup_check_us": 2, "vddl_start_us": 3, "vddl_end_us": 4, "before_check_us": 5,
              "rise_us": 6, "rise_end_us": 6.001, "high_check_us": 7, "fall_us": 8, "fall_end_us": 8.001,
-             "after_check_us": 9, "stop_us": 9.5, "step_ns": 0.5}
+             "after_check_us": 9, "stop_us": 9.5, "step_ns": 5}
 
 
 def switching_context(shifter, ota, ota_source, wiring_ff):
