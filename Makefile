@@ -3,8 +3,9 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
-MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_pmos supply_pmos mirror_pmos_diode
-BLOCKS = ota_rlcmfb ota_conventional
+MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_pmos supply_pmos mirror_pmos_diode \
+            shifter_nmos shifter_pmos shifter_nmos_1v8 shifter_pmos_1v8
+BLOCKS = ota_rlcmfb ota_conventional level_shifter
 
 .PHONY: all install build main test cells layouts layout-check picture slew-test lock clean
 
@@ -35,9 +36,11 @@ cells: install
 layouts: install
 	PYTHONPATH=src $(PYTHON) -m orogen_analog layouts
 
-# the own guard-ring and dummy check on every MOS array and both OTAs (faults ring_removed and dummies_removed)
+# the own guard-ring and dummy check on every MOS array and block (faults ring_removed and dummies_removed),
+# and the 1.8 V spacing to the HVI marker and the thick n-wells, which signoff's decks leave out
 layout-check: layouts
 	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+	PYTHONPATH=src $(PYTHON) checks/hvi_spacing.py build/gds/level_shifter.gds
 
 # the layout picture of the design note
 picture: layouts

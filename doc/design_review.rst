@@ -80,8 +80,9 @@ those commits (``doc/ota_rlcmfb.md``).
      - ``benches/mismatch.sp`` builds together from values at fixed frequencies, whole-sweep
        extremes and the slew macro, and every crossing measure is listed in ``may_fail`` in
        ``signoff/ota.toml``. The yield row on the schematic (40 of 40 samples at both corners). The
-       level shifter's part stays pending as ``level_shifter:spec:switching`` and
-       ``plan:fault:pulldown_small``.
+       level shifter's switching and switching_mismatch rows are met after extraction
+       (``doc/level_shifter.md``), with its crossing measures in ``may_fail``; the fault stays
+       pending as ``plan:fault:pulldown_small``.
    * - R7
      - A metal strap over Rs may merge vo and vout, so the fault crashes instead of failing pm.
      - serious
@@ -249,8 +250,8 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - The bench loads the shifter with kit MOS instances of the switches, sized from
        ``designs/ota_rlcmfb.toml``, plus the extracted wiring on en and en_b.
-     - Not built yet: ``level_shifter:spec:switching`` and ``plan:cell:level_shifter`` in
-       ``signoff/pending``.
+     - The switching rows on the extracted level shifter with that load, at every corner and in
+       the 80 mismatch samples (``doc/level_shifter.md``).
    * - V4
      - slew_over_conventional, fom_ls and follower_bw cannot move with the M5/M6 mirror, because
        the edge at vout is ln 4 Rs CL; out_of_reach is a key of a locked row.

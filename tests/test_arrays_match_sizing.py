@@ -34,7 +34,18 @@ def test_conventional_loads_are_the_sized_ones(root):
         assert (device.w, device.l, device.finger_w) == (sized.w, sized.l, sized.finger_w), device.name
 
 
-@pytest.mark.parametrize("cell", ["ota_rlcmfb", "ota_conventional"])
+@pytest.mark.parametrize("array", ["shifter_nmos", "shifter_pmos", "shifter_nmos_1v8", "shifter_pmos_1v8"])
+def test_shifter_array_holds_the_sized_devices(root, array):
+    shifter = circuit.load(root / "designs" / "level_shifter.toml")
+    drawn = record.load(root / "designs" / f"{array}.toml")
+    for device in drawn.devices.values():
+        sized = shifter.devices[device.name]
+        assert drawn.kind == sized.kind and drawn.bulk == sized.bulk, device.name
+        assert (device.drain, device.gate, device.source) == (sized.drain, sized.gate, sized.source), device.name
+        assert (device.w, device.l, device.finger_w) == (sized.w, sized.l, sized.finger_w), device.name
+
+
+@pytest.mark.parametrize("cell", ["ota_rlcmfb", "ota_conventional", "level_shifter"])
 def test_floorplan_places_every_sized_device_once(root, cell):
     ota = circuit.load(root / "designs" / f"{cell}.toml")
     plan = placer.load(root / "designs" / f"{cell}_floorplan.toml", root)

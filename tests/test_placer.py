@@ -17,6 +17,8 @@ BAD_FLOORPLANS = [
     ("trunk_crosses_array.toml", "trunk of net d crosses array poly_resistor"),
     ("trunk_inside_array.toml", "trunk of net a at x = -5 is not left of pair_nmos"),
     ("not_toml.toml", "not TOML"),
+    ("side_strap_crosses.toml", "straps of shifter_pmos_1v8 and shifter_nmos_1v8 meet on met3"),
+    ("four_supplies.toml", "supplies are two or three rail nets among the ports"),
 ]
 
 
@@ -54,7 +56,7 @@ def test_a_and_b_paths_are_mirrored(root, tmp_path, cell):
     assert "b" not in placement.crossings.get("a", set())
 
 
-@pytest.mark.parametrize("cell", ["ota_rlcmfb", "ota_conventional"])
+@pytest.mark.parametrize("cell", ["ota_rlcmfb", "ota_conventional", "level_shifter"])
 def test_every_pin_is_labelled_in_the_top_cell(root, tmp_path, cell):
     plan = placer.load(root / "designs" / f"{cell}_floorplan.toml", root)
     drawing = placer.place(plan, tmp_path).drawing
@@ -62,6 +64,34 @@ def test_every_pin_is_labelled_in_the_top_cell(root, tmp_path, cell):
     assert labels == set(plan.ports)
     assert {layer for (_, layer, *_) in drawing.labels} <= {"metal1", "metal2", "metal3"}
     assert {name for (name, *_) in drawing.instances} == set(plan.arrays)
+
+
+def test_third_supply_runs_down_the_left_edge(root, tmp_path):
+    plan = placer.load(root / "designs" / "level_shifter_floorplan.toml", root)
+    drawing = placer.place(plan, tmp_path).drawing
+    left = min(array.box[0] for array in plan.arrays.values())
+    metal3 = [rect[1:] for rect in drawing.rects if rect[0] == "metal3"]
+
+    def near(first, second):
+        return abs(first - second) < 1e-6
+
+    rails = [box for box in metal3 if near(box[0], left) and near(box[3] - box[1], placer.RAIL_WIDTH)]
+    side = [box for box in metal3 if near(box[2], left - plan.space)]
+    assert len(rails) == 2 and len(side) == 1
+    x0, y0, x1, y1 = side[0]
+    assert near(x1 - x0, placer.RAIL_WIDTH)
+    assert near(y0, min(box[1] for box in rails)) and near(y1, max(box[3] for box in rails))
+    labels = {text: (layer, box) for (text, layer, *box) in drawing.labels}
+    assert labels["vddl"][0] == "metal3" and near(labels["vddl"][1][0], x0)
+
+    # one strap from the ring of the 1.8 V PMOS to the rail, and none from any other array
+    array = plan.arrays["shifter_pmos_1v8"]
+    straps = [box for box in metal3 if near(box[0], x0) and near(box[3] - box[1], placer.STRAP_WIDTH)]
+    assert len(straps) == 1
+    _, sy0, sx1, sy1 = straps[0]
+    ring = array.drawing.ring
+    assert array.x + ring.outer[0] < sx1 < array.x + ring.inner[0] + placer.VIA2_PAD
+    assert array.y + ring.inner[3] < (sy0 + sy1) / 2 < array.y + ring.outer[3]
 
 
 def test_schematic_lists_the_dummies_of_the_placed_arrays(root):
@@ -79,3 +109,15 @@ def test_inner_dummy_sits_between_two_nets(root):
     plan = placer.load(root / "designs" / "ota_rlcmfb_floorplan.toml", root)
     inner = [line for line in placer.dummy_lines(plan) if line.startswith("XD_bias_nmos_1_2 ")]
     assert inner == ["XD_bias_nmos_1_2 vss vss nb vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8"]
+
+
+def test_level_shifter_schematic_lists_every_dummy(root):
+    plan = placer.load(root / "designs" / "level_shifter_floorplan.toml", root)
+    lines = placer.dummy_lines(plan)
+    # two a row: one row in each 1.8 V array, three in each thick one
+    assert len(lines) == 2 * (1 + 1 + 3 + 3)
+    assert "XD_shifter_pmos_1v8_0_1 vddl vddl vddl vddl sky130_fd_pr__pfet_01v8 W=1 L=0.15" in lines
+    assert "XD_shifter_nmos_0_1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4" in lines
+    netlist = (root / "cells" / "level_shifter.spice").read_text()
+    for line in lines:
+        assert line in netlist

@@ -7,11 +7,11 @@ from .blocks import placer
 from .primitives import mos_array, poly_resistor
 
 ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor",
-          "bias_nmos", "replica_pmos", "supply_pmos", "mirror_pmos_diode"]
+          "bias_nmos", "replica_pmos", "supply_pmos", "mirror_pmos_diode",
+          "shifter_nmos", "shifter_pmos", "shifter_nmos_1v8", "shifter_pmos_1v8"]
 RESISTORS = ["poly_resistor"]
-CIRCUITS = ["ota_rlcmfb", "ota_conventional"]
-SHIFTERS = ["level_shifter"]        # no layout yet, so no dummies in the netlist
-BLOCKS = ["ota_rlcmfb", "ota_conventional"]
+CIRCUITS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
+BLOCKS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
 
@@ -32,10 +32,6 @@ def build_cells(root):
         floorplan = f"designs/{name}_floorplan.toml"
         dummies = placer.dummy_lines(placer.load(root / floorplan, root))
         (root / "cells" / f"{name}.spice").write_text(circuit.netlist(ota, source, dummies, floorplan))
-        print(f"cells/{name}.spice")
-    for name in SHIFTERS:
-        source = f"designs/{name}.toml"
-        (root / "cells" / f"{name}.spice").write_text(circuit.netlist(circuit.load(root / source), source))
         print(f"cells/{name}.spice")
 
 

@@ -54,7 +54,7 @@ class Floorplan:
     cell: str
     kit: str
     ports: tuple
-    supplies: tuple         # (top rail net, bottom rail net)
+    supplies: tuple         # (top rail net, bottom rail net[, left rail net])
     space: float
     arrays: dict
     routes: tuple
@@ -91,8 +91,10 @@ def parse(data, root, where="floorplan"):
     pdk.rules(kit)
     schematic = circuit.load(root / _need(data, "circuit", str, where))
     supplies = tuple(_need(data, "supplies", list, where))
-    if len(supplies) != 2 or not all(net in schematic.ports for net in supplies):
-        raise FloorplanError(f"{where}: supplies are the two rail nets among the ports, top first")
+    if len(supplies) not in (2, 3) or len(set(supplies)) != len(supplies) \
+            or not all(net in schematic.ports for net in supplies):
+        raise FloorplanError(f"{where}: supplies are two or three rail nets among the ports, "
+                             f"top, bottom and left")
     space = record.positive(_need(data, "space", float, where), "space", where, FloorplanError)
 
     arrays = {}
@@ -283,21 +285,32 @@ def place(plan, gds_dir):
                 drawing.rect("m2contact", x - via / 2, stub[3] - via / 2, x + via / 2, stub[3] + via / 2)
 
     # RAILS
-    # the top rail takes every ring on the first supply, the bottom rail every ring on the second
+    # The top rail takes every ring on the first supply and the bottom rail every ring on the second,
+    # each by a met3 strap from the ring's top or bottom side. A third supply runs down the left
+    # edge, and its rings reach it from the top left corner of the ring by a met3 strap to the left.
     left = min(array.box[0] for array in plan.arrays.values())
     right = max(array.box[2] for array in plan.arrays.values())
     top = max(array.box[3] for array in plan.arrays.values()) + plan.space
     bottom = min(array.box[1] for array in plan.arrays.values()) - plan.space
     rails = {plan.supplies[0]: (top, top + RAIL_WIDTH), plan.supplies[1]: (bottom - RAIL_WIDTH, bottom)}
-    straps = []
+    side = None
+    if len(plan.supplies) == 3:
+        side = (left - plan.space - RAIL_WIDTH, left - plan.space)
+    straps = []      # (net, x, y, y of the rail end, array) of each vertical strap
+    sideways = []    # (net, x, y, array) of each strap to the left rail
     for array in plan.arrays.values():
+        ring = array.drawing.ring
+        if side and array.ring == plan.supplies[2]:
+            x = array.x + (ring.outer[0] + ring.inner[0]) / 2
+            y = array.y + (ring.outer[3] + ring.inner[3]) / 2
+            sideways.append((array.ring, x, y, array.cell))
+            continue
         if array.ring not in rails:
             continue
-        ring = array.drawing.ring
         x = array.x + (ring.outer[0] + ring.outer[2]) / 2
         upward = array.ring == plan.supplies[0]
-        side = ring.outer[3] - (ring.outer[3] - ring.inner[3]) / 2 if upward else (ring.outer[1] + ring.inner[1]) / 2
-        y = array.y + side
+        edge = ring.outer[3] - (ring.outer[3] - ring.inner[3]) / 2 if upward else (ring.outer[1] + ring.inner[1]) / 2
+        y = array.y + edge
         rail = rails[array.ring]
         straps.append((array.ring, x, y, rail[0] if upward else rail[1], array.cell))
     for k, first in enumerate(straps):
@@ -305,19 +318,35 @@ def place(plan, gds_dir):
             if first[0] != second[0] and abs(first[1] - second[1]) < STRAP_WIDTH + 0.3 \
                     and min(first[2], first[3]) < max(second[2], second[3]) and min(second[2], second[3]) < max(first[2], first[3]):
                 raise FloorplanError(f"{plan.cell}: straps of {first[4]} and {second[4]} meet on met3")
+    reach = STRAP_WIDTH / 2 + 0.3 + VIA2_PAD / 2
+    for net, x, y, cell in sideways:
+        for _, xs, y0, y1, second in straps:
+            if side[1] - reach < xs < x + reach and min(y0, y1) - reach < y < max(y0, y1) + reach:
+                raise FloorplanError(f"{plan.cell}: straps of {cell} and {second} meet on met3")
     for net, (y0, y1) in rails.items():
         drawing.rect("metal3", left, y0, right, y1)
         drawing.label(net, "metal3", left, y0, left + RAIL_WIDTH, y1)
-    for net, x, y, end, _ in straps:
+    if side:
+        y0, y1 = rails[plan.supplies[1]][0], rails[plan.supplies[0]][1]
+        drawing.rect("metal3", side[0], y0, side[1], y1)
+        drawing.label(plan.supplies[2], "metal3", side[0], y0, side[1], y0 + RAIL_WIDTH)
+
+    def stack(x, y):
         drawing.rect("metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
         drawing.rect("m2contact", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
         drawing.rect("metal2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
         drawing.rect("m3contact", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+
+    for net, x, y, end, _ in straps:
+        stack(x, y)
         drawing.rect("metal3", x - STRAP_WIDTH / 2, min(y, end) - VIA2_PAD / 2, x + STRAP_WIDTH / 2, max(y, end) + VIA2_PAD / 2)
+    for net, x, y, _ in sideways:
+        stack(x, y)
+        drawing.rect("metal3", side[0], y - STRAP_WIDTH / 2, x + VIA2_PAD / 2, y + STRAP_WIDTH / 2)
 
     # PINS
     for port in plan.ports:
-        if port in rails:
+        if port in plan.supplies:
             continue
         route = next(route for route in plan.routes if route.net == port)
         trunk = next((trunk for trunk in trunks if trunk[0] == port), None)

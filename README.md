@@ -12,7 +12,9 @@ The OTAs `ota_rlcmfb` and `ota_conventional` are laid out whole: a placer under
 `designs/` and routes between them, and both pass DRC and LVS and are extracted with wire
 resistance (`doc/ota_rlcmfb.md`). The five primitives (`pair_nmos`, `mirror_nmos`, `mirror_pmos`,
 `triode_resistor` and `poly_resistor`) sign off alone as well (`doc/primitives.md`). The level
-shifter is next. Everything not built or not met yet is listed in `signoff/pending`.
+shifter is drawn by the same placer and passes DRC and LVS, extracted with wire resistance
+(`doc/level_shifter.md`). The top cell `ota_buffer` is next. Everything not built or not met yet is
+listed in `signoff/pending`.
 
 ## Commands
 
@@ -24,8 +26,9 @@ make test       # pytest, the own layout check, then signoff run on every config
 ```
 
 `make layout-check` builds the layouts and runs the own guard-ring and dummy check,
-`checks/layout_check.py`, on every MOS array and on both OTAs. `make picture` renders the layout of
-`ota_rlcmfb` to `doc/ota_rlcmfb.png` with KLayout.
+`checks/layout_check.py`, on every MOS array, on both OTAs and on the level shifter, and
+`checks/hvi_spacing.py`, the spacing of the 1.8 V devices to the thick ones, on the level shifter.
+`make picture` renders the layout of `ota_rlcmfb` to `doc/ota_rlcmfb.png` with KLayout.
 
 Three small commands derive the figures of the design note:
 
@@ -65,15 +68,16 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 | path | contents |
 |---|---|
-| `designs/` | sizing records, one per cell, and the floorplans of the OTAs |
+| `designs/` | sizing records, one per cell, and the floorplans of the OTAs and the level shifter |
 | `src/orogen_analog/tables/` | device tables and the sweep that writes them |
 | `src/orogen_analog/sizing/` | hand sizing, a module per block (`ota.py`), and the corners and device tables they share (`common.py`) |
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `checks/` | the own layout check |
+| `checks/` | the own layout checks |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/ota_rlcmfb.md` | the OTA's sizing, layout and figures over the corners, schematic and extracted |
+| `doc/level_shifter.md` | the level shifter's layout and its figures after extraction |
 | `doc/primitives.md` | the primitives, their benches and figures after extraction, and the own layout check |
 | `build/` | GDS and sign-off runs, never committed |
 

@@ -60,6 +60,22 @@ check. They have no sign-off of their own.
 | `supply_pmos` | SCH and SC (L = 1 um) over MC1 (L = 2 um) | MC1 in its own row, its source sr inside the array | n-well, n+ on vdd |
 | `mirror_pmos_diode` | M3, M4 diode-connected, M3P, M4P | as `mirror_pmos` | n-well, n+ on vdd |
 
+## Arrays of the level shifter
+
+`level_shifter` places four arrays of the same writer (`doc/level_shifter.md`). Each row of a thick
+array has its own L and finger width, so the records give them as `[[row]]` tables. The skew
+capacitors MSX and MSB have every strip on the ring's net, so their dummies sit on it on both sides.
+
+| cell | devices | rows, bottom first | well and ring | size (um) |
+|---|---|---|---|---|
+| `shifter_nmos` | MSX (10/4); MON, MBN (10/1); MD1, MD2 (5/1, 2.5 um fingers) | `DSD`, `DOBD`, `DAED` | substrate, p+ on vss | 23.4 x 27.8 |
+| `shifter_pmos` | MX1, MX2 (1/2, 0.5 um fingers); MOP, MBP (20/1); MSB (10/4) | `DXYD`, `DOOBBD`, `DSD` | n-well, n+ on vdd | 23.8 x 26.2 |
+| `shifter_nmos_1v8` | MIN (1/0.15, 0.5 um fingers) | `DAD` | substrate, p+ on vss | 7.1 x 6.1 |
+| `shifter_pmos_1v8` | MIP (2/0.15, 1 um fingers) | `DAD` | own n-well, n+ on vddl | 7.4 x 6.9 |
+
+The sizes are the bounding boxes of the subcells in `build/gds/level_shifter.gds`, HVI marker and
+implants included.
+
 ## Benches
 
 | bench | set-up | figure |
@@ -107,10 +123,9 @@ diffusion). Each NMOS gate must lie in the hole of a closed p+ tap ring outside 
 gate in the hole of a closed n+ tap ring inside n-well. The gates that cut one diffusion island form a
 row, and the first and last gate of every row must be dummies, which the check finds by their poly
 being on the net of the enclosing ring. It prints one line per cell and exits 1 on a miss, and 2 when
-it cannot run (a missing or garbled file, no top cell, no gate). `make layout-check` runs it on the eight
-MOS arrays and on both OTAs after building them from this folder's sources, and `make test` runs it in
-CI. It does not
-apply to `poly_resistor`, which has no gate.
+it cannot run (a missing or garbled file, no top cell, no gate). `make layout-check` runs it on the twelve
+MOS arrays, on both OTAs and on `level_shifter` after building them from this folder's sources, and
+`make test` runs it in CI. It does not apply to `poly_resistor`, which has no gate.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -122,6 +137,14 @@ apply to `poly_resistor`, which has no gate.
 removed, the dummy fingers removed, the dummy ties cut, a slot across one side of the ring and the
 ring's implant swapped, each of which must fail with its message, and on a missing and a garbled GDS.
 Two of the arrays, placed as subcells of one top cell with one turned by 90 degrees, pass as well.
+
+signoff's decks do not check the spacing of 1.8 V diffusion to the HVI marker (difftap.23, 0.18 um),
+so `checks/hvi_spacing.py` measures it on the GDS, together with the spacing of a 1.8 V n-well to an
+n-well inside the marker (nwell.8, 2.0 um). Diffusion or tap outside the marker counts as 1.8 V, and
+so does an n-well that does not touch it. Diffusion that crosses the marker's edge fails. `make
+layout-check` runs it on `level_shifter`. `tests/test_hvi_spacing.py` moves the 1.8 V NMOS towards the
+thick NMOS, and the 1.8 V PMOS to the right of the thick PMOS, to each limit and one grid step
+(0.005 um) past it, and the copies past the limits fail.
 
 ## In the OTA
 
