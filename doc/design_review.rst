@@ -80,8 +80,9 @@ those commits (``doc/ota_rlcmfb.md``).
      - ``benches/mismatch.sp`` builds together from values at fixed frequencies, whole-sweep
        extremes and the slew macro, and every crossing measure is listed in ``may_fail`` in
        ``signoff/ota.toml``. The yield row on the schematic (40 of 40 samples at both corners). The
-       level shifter's part stays pending as ``level_shifter:spec:switching`` and
-       ``plan:fault:pulldown_small``.
+       level shifter's switching and switching_mismatch rows are met after extraction
+       (``doc/level_shifter.md``), with its crossing measures in ``may_fail``; the fault stays
+       pending as ``plan:fault:pulldown_small``.
    * - R7
      - A metal strap over Rs may merge vo and vout, so the fault crashes instead of failing pm.
      - serious
@@ -235,8 +236,9 @@ those commits (``doc/ota_rlcmfb.md``).
        ``designs/ota_rlcmfb.toml``: 7.3 to 7.8 pF and 17.4 to 27.4 us by hand, the longest at
        ss_2v7_cold (``tests/test_sizing.py`` holds C(nb) within 0.6 to 0.9 of Cox over the gate
        area). ``benches/enable.sp`` takes its window (twice the longest estimate, 57 us) and a 2 ns
-       step from it; the settle reads 5.9 to 12.3 us on the schematic. The start-up aid is not
-       built yet: ``plan:row:level_shifter:enable_settle`` in ``signoff/pending``.
+       step from it; the settle reads 5.8 to 12.1 us on the schematic. Three attempts with a kick
+       capacitor from en to nb (``doc/level_shifter.md``) brought it to 7.3 us at best, and none is
+       kept: ``plan:row:level_shifter:enable_settle`` in ``signoff/pending``.
    * - V2
      - The edges at vout follow Rs and CL, so a Verilog-A model with SR+ and SR- swapped still
        matches both edges at tt.
@@ -252,9 +254,8 @@ those commits (``doc/ota_rlcmfb.md``).
        ``designs/ota_rlcmfb.toml``, plus the extracted wiring on en and en_b.
      - ``benches/switching.sp`` loads ``out_b`` with kit instances of SNB, SVB, SD and SCH and
        ``out`` with SIB and SC, sized from ``designs/ota_rlcmfb.toml``, plus 18.45 and 37.27 fF of
-       extracted wiring; switching is met on the schematic at every corner and sample
-       (``doc/level_shifter.md``). After extraction it waits for the layout:
-       ``level_shifter:spec:switching`` in ``signoff/pending``.
+       extracted wiring. The switching rows with that load are met on the extracted level shifter
+       at every corner and in the 80 mismatch samples (``doc/level_shifter.md``).
    * - V4
      - slew_over_conventional, fom_ls and follower_bw cannot move with the M5/M6 mirror, because
        the edge at vout is ln 4 Rs CL; out_of_reach is a key of a locked row.

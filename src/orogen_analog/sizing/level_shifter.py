@@ -20,7 +20,7 @@ SIGMAS = 3
 INPUT = {"MIN": ("nmos_1v8", 1.0, 0.5), "MIP": ("pmos_1v8", 2.0, 1.0)}     # kind, W and finger at L = 0.15 um
 INPUT_L = 0.15
 # MOS capacitors that tip the latch towards out low while vdd rises with vddl absent: xb to vdd, x to vss
-SKEW = (10.0, 4.0, 5.0)
+SKEW = (10.0, 2.0, 5.0)
 # wiring of en and en_b in the extracted ota_rlcmfb at commit 05c6766 (python -m orogen_analog.wiring)
 WIRING_FF = {"en": 18.45, "en_b": 37.27}
 
