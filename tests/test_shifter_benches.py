@@ -138,3 +138,14 @@ def test_ioff_against_each_device_alone_at_ff_2v7_hot(root, tmp_path):
 
     assert len(devices) > 100
     assert 0.5 < alone["alone_na"][0] / voltages["ioff_na"][0] < 2
+
+
+def test_switching_without_a_crossing_prints_no_delay(root, cases, tmp_path):
+    """out_b held at vdd never crosses: polarity_ok reads 0 and the delay is left out, not made up."""
+    text = shifter(cases).replace("bout_b out_b vss v = v(vdd) * (1 - v(in_out_b) / 1.8)", "bout_b out_b vss v = v(vdd)")
+    # ngspice reports each failed crossing as an error, which the bench lists in may_fail for signoff
+    with pytest.raises(ngspice.SimulationError):
+        run(root, tmp_path, "switching.sp", text)
+    found = ngspice.figures((tmp_path / "run" / "ngspice.log").read_text())
+    assert found["polarity_ok"][0] == 0
+    assert "delay_ns" not in found
