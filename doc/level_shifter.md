@@ -2,7 +2,7 @@
 
 `level_shifter` turns `in`, a 1.8 V logic signal on `vddl`, into the 3.3 V `out` (en) and `out_b` (en_b) that switch `ota_rlcmfb` on and off. `ota_buffer` is the OTA with the shifter in front of its enable: its pins are the OTA's, with `en_1v8` and `vddl` in place of `en` and `en_b`.
 
-`level_shifter` is laid out and signed off after extraction with wire resistance: `signoff run signoff/level_shifter.toml` at commit LSRUN ends SIGNOFF OPEN, with the switching, switching_mismatch and both power-up rows met at every corner and in every sample, and only `ioff` open, because `ota_buffer` has no layout yet. The figures of `ota_buffer` below are from its schematic, which signoff simulates where a cell has no layout.
+`level_shifter` is laid out and signed off after extraction with wire resistance: `signoff run signoff/level_shifter.toml` at commit 24f1d09 ends SIGNOFF OPEN, with the switching, switching_mismatch and both power-up rows met at every corner and in every sample, and only `ioff` open, because `ota_buffer` has no layout yet. The figures of `ota_buffer` below are from its schematic, which signoff simulates where a cell has no layout.
 
 ## Circuit
 
@@ -25,7 +25,7 @@ There is no static current in either state. With vddl absent, `in` and `in_b` ar
 
 The output inverters drive the gates of the OTA's switches, 0.47 pF on `out` (SIB and SC) and 1.41 pF on `out_b` (SNB, SVB, SD and SCH) at the oxide's full capacitance. The sizing code takes the fewest 5 um fingers that reach half of vdd within 3 ns at every corner, with the PMOS twice the NMOS. The slow edges run through a latch PMOS charging every gate on x or xb (MX, the inverter and the skew capacitor), which the hand analysis reports as `x_rise_ns`.
 
-The kit's sf corner gives nfet_g5v0d10v5 a lower and pfet_g5v0d10v5 a higher threshold, the opposite of what the name says (design review P10), so the tables hold sf and fs themselves. The weakest pull-down by hand is at ss_3v6_hot, not at sf_3v6_cold as the plan assumed. `tests/test_level_shifter_sizing.py` holds the two currents at sf_3v6_cold against a DC simulation of kit devices within a factor of 1.5, and the delay at tt against the hand x rise plus the out_b edge within a factor of 2 (8.7 ns on the schematic against 5.4 ns). The delay columns are `signoff sim signoff/level_shifter.toml switching --schematic --samples 0` and the run at LSRUN.
+The kit's sf corner gives nfet_g5v0d10v5 a lower and pfet_g5v0d10v5 a higher threshold, the opposite of what the name says (design review P10), so the tables hold sf and fs themselves. The weakest pull-down by hand is at ss_3v6_hot, not at sf_3v6_cold as the plan assumed. `tests/test_level_shifter_sizing.py` holds the two currents at sf_3v6_cold against a DC simulation of kit devices within a factor of 1.5, and the delay at tt against the hand x rise plus the out_b edge within a factor of 2 (8.7 ns on the schematic against 5.4 ns). The delay columns are `signoff sim signoff/level_shifter.toml switching --schematic --samples 0` and the run at 24f1d09.
 
 | corner | vddl (V) | pull-down (uA) | latch (uA) | ratio | needed | x rise, hand (ns) | out_b edge, hand (ns) | delay, schematic / extracted (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ n-well must lie 2.0 um from the vdd n-well (nwell.8). signoff's decks do not che
 The cell is 67.4 um by 32.4 um, 2180 um2, so the stretch row `area` (at most 1000 um2) is missed. The boxes of the four arrays alone take 1532 um2. The latch PMOS went from 1/2 um to 2/2 um in 0.5 um fingers (attempt D2), which widened its row and moved `shifter_pmos` 3.2 um to the right, and the skew capacitors from L = 4 um to 2 um (D3) left the floorplan as it was. No attempt at the area has been made yet.
 
 The cell passes the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (48
-devices, dummies included) in the run at LSRUN, and the own layout check passes on the cell and on each of its arrays.
+devices, dummies included) in the run at 24f1d09, and the own layout check passes on the cell and on each of its arrays.
 
 ## Benches
 
@@ -89,7 +89,7 @@ The enable bench feeds ibias from an IREF copy of W = 4 um, L = 2 um. In power-d
 
 ## Figures
 
-switching, switching_mismatch, powerup_off and powerup_off_mismatch are met after extraction at every corner and in all 80 mismatch samples (40 at each of ss_2v7_cold and sf_2v7_cold) in the run at LSRUN. `powerup_off` and `powerup_off_mismatch` are rows of our own. ioff and enable_settle are read on the schematic of `ota_buffer`.
+switching, switching_mismatch, powerup_off and powerup_off_mismatch are met after extraction at every corner and in all 80 mismatch samples (40 at each of ss_2v7_cold and sf_2v7_cold) in the run at 24f1d09. `powerup_off` and `powerup_off_mismatch` are rows of our own. ioff and enable_settle are read on the schematic of `ota_buffer`.
 
 | corner | switching | powerup_off | ioff, schematic (nA) | start-up by hand (us) | enable_settle, schematic (us) |
 |---|---|---|---|---|---|
@@ -135,6 +135,15 @@ The stretch row `enable_settle` (at most 2 us) read 5.9 to 12.3 us with the skew
 | K12 | 12 fingers, about 2.8 pF | 7.3 at ss_2v7_cold | 4 of 12 (ss_2v7_cold, sf_2v7_cold, tt_2v7, fs_3v6_cold) |
 
 With K12 the settle is 0.15 to 0.8 us at eight corners, so the charge is of the right size where it reaches nb. At the cold corners and at 2.7 V it does not. en rises 2 to 5 ns after `in`, but en_b falls only after x has risen, 7 to 18 ns after `in`, and SNB holds nb at vss until then and drains part of the kick. The charge that nb needs is also largest cold, where Vgs(MB) is highest. An aid that acts after SNB has let go (a kick from the falling en_b through an inverting stage, or en_b taken from en so that the two edges meet) is the next attempt.
+
+## Fault
+
+`pulldown_small` (`tests/faults/pulldown_small.patch`) draws MD1 and MD2 at 1/1 um in 0.5 um fingers in place of 5/1 um, in the sizing record and in `shifter_nmos`, so that the latch wins. In the run at 24f1d09 it is caught by the switching row, which fails at eight corners. The hand ratio of the patched pull-down to the latch PMOS, from the same tables, named eleven of the twelve corners right: it is under 1 at every corner that failed, and at ff_3v6_cold (0.73), which switched.
+
+| corner | tt | tt_2v7 | tt_3v6 | ss_2v7_hot | ss_2v7_cold | ss_3v6_hot | ff_2v7_hot | ff_3v6_cold | sf_2v7_cold | sf_3v6_cold | fs_2v7_hot | fs_3v6_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ratio by hand | 0.65 | 1.04 | 0.53 | 0.68 | 0.70 | 0.36 | 1.32 | 0.73 | 1.06 | 0.50 | 0.54 | 0.55 |
+| switching, patched and extracted | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 
 ## Open
 
