@@ -384,4 +384,22 @@ those commits (``doc/ota_rlcmfb.md``).
      - Not traced yet. The hvpoly.14 markers may be an over-check of the deck, because the rule
        speaks of poly over diffusion. A 1.8 V array must keep 0.395 um from a thick p+ ring, because
        Magic widens the marker to 0.84 um (``pdk.MOS``).
-     - ``review:kit_feol_deck`` in ``signoff/pending``.
+     - ``review:kit_feol_deck`` in ``signoff/pending`` for hvpoly.14 and licon.12. For difftap.23
+       and nwell.8, ``checks/hvi_spacing.py`` measures the level shifter's GDS in ``make
+       layout-check`` (1.415 um and 27.33 um), with cases just either side of each limit in
+       ``tests/test_hvi_spacing.py``.
+   * - P12
+     - The enable bench first fed ibias from the 40/20 um IREF copy of the OTA's benches. In
+       power-down ibias rises to vdd, and at the edge that copy handed nb some 0.5 mA from its own
+       nodes, so vout settled in 1.15 us at tt, a figure of the bench rather than of the OTA.
+     - serious for the enable row
+     - The enable bench takes an IREF copy of 4/2 um (9.65 us at tt with it).
+     - ``benches/enable.sp`` and ``doc/level_shifter.md``.
+   * - P13
+     - With the pull-downs shrunk, an output never crossed, the delay arithmetic read a vector that
+       a failed crossing had not made, ngspice stopped, and the fault pulldown_small found no value
+       instead of a failed switch.
+     - serious for the fault
+     - Each crossing starts at 1 s, and the delay is printed only when all four were found.
+     - ``tests/test_shifter_benches.py`` (an output that never crosses reads polarity_ok 0 and no
+       delay); the fault is caught in the run at 24f1d09.
