@@ -83,9 +83,11 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 ## CI time
 
-`.ci/run` took 28 min 46 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
-clean clone of commit 9863acf with `CI=true`, an empty HOME and the shared folder beside it. Of
-that, pytest took 204 s and the OTA's benches over 12 corners and 160 mismatch samples on the
-extracted netlists with wire resistance 1327 s. The OTA's four faults took 112 s. The commits after
-9863acf change documents, comments and one variable name only. The budget is 60 minutes on two
-cores, and the run is timed again whenever benches or cells are added.
+`.ci/run` took 38 min 5 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
+clean clone of commit 03cbc0c with `CI=true`, an empty HOME and the shared folder beside it. Of
+that, pytest took 322 s, the level shifter's configuration 221 s of benches (12 switching and 80
+mismatch runs on the extracted cell, 12 enable runs on the schematic of `ota_buffer`) and 22 s for
+its fault, and the OTA's benches over 12 corners and 160 mismatch samples on the extracted netlists
+with wire resistance 1568 s, with 80 s for the OTA's four faults. The commits after 03cbc0c change
+documents and the text of one pending row only. The budget is 60 minutes on two cores, and the run
+is timed again whenever benches or cells are added.
