@@ -8,18 +8,13 @@ import klayout.db as db
 
 from orogen_analog import pdk
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "hvi": (75, 20),
-}
+# the GDS loader and the layer numbers of the guard-ring and dummy check beside this file
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import layout_check
+from layout_check import CheckError, load
+
+LAYERS = {**layout_check.LAYERS, "hvi": (75, 20)}
 SEARCH = 50.0       # um, the reach of the spacing search
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class CheckError(Exception):
-    pass
 
 
 @dataclass
@@ -44,23 +39,6 @@ class Result:
 
 def distance(value):
     return f"more than {SEARCH:g} um" if math.isinf(value) else f"{value:.3f} um"
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise CheckError(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    if not layout.top_cells():
-        raise CheckError(f"{path}: no top cell")
-    return layout
 
 
 def region(layout, name):
@@ -121,7 +99,7 @@ def main(argv=None):
         try:
             result = check_file(path)
         except CheckError as error:
-            print(f"hvi_spacing: {error}", file=sys.stderr)
+            print(f"hvi_spacing: {path}: {error}", file=sys.stderr)
             return 2
         for miss in result.misses:
             print(miss)

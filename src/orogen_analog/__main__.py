@@ -101,8 +101,8 @@ def build_benches(root):
         print(f"benches/{name}.sp")
 
     source = "designs/level_shifter.toml"
-    shifter = circuit.load(root / source)
     wiring = record.read_toml(root / source)
+    shifter = circuit.parse(wiring, where=source)
     context = benches.switching_context(shifter, ota, "designs/ota_rlcmfb.toml",
                                         {"en": wiring["wire_en_ff"], "en_b": wiring["wire_en_b_ff"]})
     (root / "benches" / "switching.sp").write_text(benches.render("switching.sp.j2", context))
