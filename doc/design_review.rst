@@ -386,7 +386,7 @@ those commits (``doc/ota_rlcmfb.md``).
        Magic widens the marker to 0.84 um (``pdk.MOS``).
      - ``review:kit_feol_deck`` in ``signoff/pending`` for hvpoly.14 and licon.12. For difftap.23
        and nwell.8, ``checks/hvi_spacing.py`` measures the level shifter's GDS in ``make
-       layout-check`` (1.415 um and 27.33 um), with cases just either side of each limit in
+       layout-check`` (5.415 um and 27.33 um), with cases just either side of each limit in
        ``tests/test_hvi_spacing.py``.
    * - P12
      - The enable bench first fed ibias from the 40/20 um IREF copy of the OTA's benches. In

@@ -7,8 +7,8 @@ supplies = ["vdd", "vss", "vddl"]
 space = 0.5
 
 # ARRAYS
-# The 1.8 V arrays sit left of the thick NMOS, 1.6 um from its ring and so 1.4 um from its HVI marker
-# (checks/hvi_spacing.py), and more than 25 um from the n-well of the thick PMOS.
+# The 1.8 V arrays sit left of the thick NMOS, 5.4 um from its HVI marker and so about 5.6 um from
+# its ring (checks/hvi_spacing.py), and more than 25 um from the n-well of the thick PMOS.
 [[array]]
 cell = "shifter_pmos_1v8"
 at = [-16.44, 9.9]

@@ -70,7 +70,7 @@ n-well must lie 2.0 um from the vdd n-well (nwell.8). signoff's decks do not che
 
 | spacing | rule | drawn |
 |---|---|---|
-| 1.8 V diffusion or tap to the HVI marker | 0.18 um (difftap.23) | 1.415 um |
+| 1.8 V diffusion or tap to the HVI marker | 0.18 um (difftap.23) | 5.415 um |
 | vddl n-well to the vdd n-well | 2.0 um (nwell.8) | 27.33 um |
 
 The cell is 67.4 um by 32.4 um, 2180 um2, so the stretch row `area` (at most 1000 um2) is missed. The boxes of the four arrays alone take 1532 um2. The latch PMOS went from 1/2 um to 2/2 um in 0.5 um fingers (attempt D2), which widened its row and moved `shifter_pmos` 3.2 um to the right, and the skew capacitors from L = 4 um to 2 um (D3) left the floorplan as it was. No attempt at the area has been made yet.
