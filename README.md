@@ -89,5 +89,6 @@ that, pytest took 322 s, the level shifter's configuration 221 s of benches (12 
 mismatch runs on the extracted cell, 12 enable runs on the schematic of `ota_buffer`) and 22 s for
 its fault, and the OTA's benches over 12 corners and 160 mismatch samples on the extracted netlists
 with wire resistance 1568 s, with 80 s for the OTA's four faults. The commits after 03cbc0c change
-documents and the text of one pending row only. The budget is 60 minutes on two cores, and the run
+documents, the text of one pending row, and the own spacing check, which now shares the GDS loader
+of the layout check. The budget is 60 minutes on two cores, and the run
 is timed again whenever benches or cells are added.
