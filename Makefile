@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_pmos supply_pmos mirror_pmos_diode \
             shifter_nmos shifter_pmos shifter_nmos_1v8 shifter_pmos_1v8
-BLOCKS = ota_rlcmfb ota_conventional level_shifter
+BLOCKS = ota_rlcmfb ota_conventional level_shifter ota_buffer
 
 .PHONY: all install build main test cells layouts layout-check picture slew-test lock clean
 
@@ -40,11 +40,12 @@ layouts: install
 # and the 1.8 V spacing to the HVI marker and the thick n-wells, which signoff's decks leave out
 layout-check: layouts
 	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
-	PYTHONPATH=src $(PYTHON) checks/hvi_spacing.py build/gds/level_shifter.gds
+	PYTHONPATH=src $(PYTHON) checks/hvi_spacing.py build/gds/level_shifter.gds build/gds/ota_buffer.gds
 
-# the layout picture of the design note
+# the layout pictures of the design notes
 picture: layouts
 	$(PYTHON) -m orogen_analog.picture build/gds/ota_rlcmfb.gds doc/ota_rlcmfb.png --width 1600
+	$(PYTHON) -m orogen_analog.picture build/gds/ota_buffer.gds doc/ota_buffer.png --width 1600
 
 # the own test of the shared slew macro, run on this folder's own sources (fault sr_swapped)
 slew-test: install

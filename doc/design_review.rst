@@ -236,7 +236,8 @@ those commits (``doc/ota_rlcmfb.md``).
        ``designs/ota_rlcmfb.toml``: 7.3 to 7.8 pF and 17.4 to 27.4 us by hand, the longest at
        ss_2v7_cold (``tests/test_sizing.py`` holds C(nb) within 0.6 to 0.9 of Cox over the gate
        area). ``benches/enable.sp`` takes its window (twice the longest estimate, 57 us) and a 2 ns
-       step from it; the settle reads 5.8 to 12.1 us on the schematic. Three attempts with a kick
+       step from it; the settle reads 5.8 to 12.1 us on the schematic and 6.4 to 13.3 us on the
+       extracted ``ota_buffer``, where a run takes about 20 s. Three attempts with a kick
        capacitor from en to nb (``doc/level_shifter.md``) brought it to 7.3 us at best, and none is
        kept: ``plan:row:level_shifter:enable_settle`` in ``signoff/pending``.
    * - V2
@@ -253,9 +254,10 @@ those commits (``doc/ota_rlcmfb.md``).
      - The bench loads the shifter with kit MOS instances of the switches, sized from
        ``designs/ota_rlcmfb.toml``, plus the extracted wiring on en and en_b.
      - ``benches/switching.sp`` loads ``out_b`` with kit instances of SNB, SVB, SD and SCH and
-       ``out`` with SIB and SC, sized from ``designs/ota_rlcmfb.toml``, plus 18.45 and 37.27 fF of
-       extracted wiring. The switching rows with that load are met on the extracted level shifter
-       at every corner and in the 80 mismatch samples (``doc/level_shifter.md``).
+       ``out`` with SIB and SC, sized from ``designs/ota_rlcmfb.toml``, plus 47.61 and 60.30 fF of
+       wiring from the extracted ``ota_buffer`` (the OTA's and the met4 links'). The switching rows
+       with that load are met on the extracted level shifter at every corner and in the 80 mismatch
+       samples, in the run that added the ``ota_buffer`` layout (``doc/level_shifter.md``).
    * - V4
      - slew_over_conventional, fom_ls and follower_bw cannot move with the M5/M6 mirror, because
        the edge at vout is ln 4 Rs CL; out_of_reach is a key of a locked row.
@@ -403,3 +405,21 @@ those commits (``doc/ota_rlcmfb.md``).
      - Each crossing starts at 1 s, and the delay is printed only when all four were found.
      - ``tests/test_shifter_benches.py`` (an output that never crosses reads polarity_ok 0 and no
        delay); the fault is caught in the run at 24f1d09.
+   * - P14
+     - The enable transient on ``ota_buffer`` extracted with wire resistance (20,044 resistors)
+       stopped with "timestep too small" in power-down at five corners, and the runs that went on
+       had not ended after 7 to 14 minutes, against about 20 s with capacitance only.
+     - serious for the CI budget
+     - ``ota_buffer`` is extracted with capacitance only. ioff is a DC current and the settle is
+       thousands of times longer than any wiring RC. ioff with wire resistance read 0.15 to 2.45 nA
+       at eleven corners from the op of the stopped runs.
+     - ``extraction:ota_buffer:rc`` in ``signoff/pending``; ``doc/level_shifter.md`` (Extraction of
+       ota_buffer).
+   * - P15
+     - In the first ``ota_buffer`` layout, en and en_b ran on met4 tracks 1 um apart over 95 um and
+       coupled 20.8 fF, and the two switch in opposite directions.
+     - minor
+     - The shifter sits at the OTA's top edge, near its en and en_b pins, and en_b runs 3.4 um
+       above en. They couple 6.9 fF.
+     - ``python -m orogen_analog.wiring`` on the extracted ``ota_buffer``, whose wiring the switching
+       bench adds to its load.

@@ -121,3 +121,54 @@ def test_level_shifter_schematic_lists_every_dummy(root):
     netlist = (root / "cells" / "level_shifter.spice").read_text()
     for line in lines:
         assert line in netlist
+
+
+# BLOCKS
+BAD_ASSEMBLIES = [
+    ("blocks_overlap.toml", "blocks ota_rlcmfb and level_shifter overlap or sit closer than 3 um"),
+    ("link_wrong_net.toml", "out_b of level_shifter is not on net en"),
+    ("unlinked.toml", "net en_b is left unrouted between ota_rlcmfb and level_shifter"),
+    ("links_close.toml", "links of en and en_b come closer than met4.2"),
+    ("strap_crosses.toml", "strap of vss from level_shifter crosses block ota_rlcmfb"),
+    ("pin_of_absent_block.toml", "pin 'buffer en' is not 'BLOCK PIN' of a placed block"),
+    ("schematic_missing.toml", "no schematic at"),
+    ("net_left_open.toml", "net en of ota_rlcmfb is neither a pin nor linked"),
+]
+
+
+@pytest.mark.parametrize("case, message", BAD_ASSEMBLIES)
+def test_bad_assembly_names_its_fault(root, cases, tmp_path, case, message):
+    with pytest.raises(placer.FloorplanError, match=re.escape(message)):
+        placer.place_blocks(placer.load_assembly(cases / "assemblies" / case, root), tmp_path)
+
+
+def test_buffer_pins_rails_and_links(root, tmp_path):
+    plan = placer.load_assembly(root / "designs" / "ota_buffer_floorplan.toml", root)
+    placement = placer.place_blocks(plan, tmp_path)
+    drawing = placement.drawing
+    assert [text for (text, *_) in drawing.labels] == list(plan.ports)
+    assert {name for (name, *_) in drawing.instances} == {"ota_rlcmfb", "level_shifter"}
+
+    # one vss rail at the OTA's height, reached by one strap down from the shifter's
+    ota, shifter = plan.blocks["ota_rlcmfb"], plan.blocks["level_shifter"]
+    vss = placement.rails["vss"]
+    assert vss[1] == pytest.approx(ota.y + ota.placement.rails["vss"][1])
+    assert vss[0] <= shifter.x + shifter.placement.rails["vss"][0]
+    straps = [rect[1:] for rect in drawing.rects if rect[0] == "metal3"
+              and rect[3] - rect[1] == pytest.approx(placer.STRAP_WIDTH)]
+    assert len(straps) == 1
+    assert straps[0][1] == pytest.approx(vss[3])
+    assert straps[0][3] == pytest.approx(shifter.y + shifter.placement.rails["vss"][1])
+
+    # en and en_b on met4 only, each from the shifter's output to the OTA's pin
+    assert set(placement.lengths) == {"en", "en_b"}
+    vias = [rect[1:] for rect in drawing.rects if rect[0] == "via3"]
+    assert len(vias) == 4
+    for cell, port in [("level_shifter", "out"), ("level_shifter", "out_b"), ("ota_rlcmfb", "en"), ("ota_rlcmfb", "en_b")]:
+        _, x0, y0, x1, y1 = placer._pin(plan.blocks[cell], port)
+        assert any(box[0] < (x0 + x1) / 2 < box[2] and box[1] < (y0 + y1) / 2 < box[3] for box in vias)
+
+
+def test_subckt_ports_refuses_an_absent_cell(root):
+    with pytest.raises(placer.FloorplanError, match="no .subckt ota_nothing"):
+        placer.subckt_ports(root / "cells" / "ota_buffer.spice", "ota_nothing")

@@ -12,6 +12,7 @@ ARRAYS = ["pair_nmos", "mirror_nmos", "mirror_pmos", "triode_resistor",
 RESISTORS = ["poly_resistor"]
 CIRCUITS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
 BLOCKS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
+ASSEMBLIES = ["ota_buffer"]
 BUFFER_PORTS = ["vdd", "vss", "inp", "inn", "vo", "vout", "ibias", "en_1v8", "vddl"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
@@ -65,6 +66,9 @@ def build_layouts(root):
     for name in BLOCKS:
         plan = placer.load(root / "designs" / f"{name}_floorplan.toml", root)
         drawings[name] = placer.place(plan, out).drawing
+    for name in ASSEMBLIES:
+        plan = placer.load_assembly(root / "designs" / f"{name}_floorplan.toml", root)
+        drawings[name] = placer.place_blocks(plan, out).drawing
     out.mkdir(parents=True, exist_ok=True)
     for name, drawing in drawings.items():
         print(magic.run(drawing, name, out).relative_to(root))

@@ -12,7 +12,7 @@ MAGIC_LAYERS = {
     "ndiff", "pdiff", "nmos", "pmos", "ndc", "pdc",
     "psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont",
     "poly", "polycont", "xhrpoly", "xpc", "locali", "viali", "metal1", "m2contact", "metal2",
-    "m3contact", "metal3",
+    "m3contact", "metal3", "via3", "metal4",
 }
 
 # Magic goes on after these and still writes a GDS

@@ -20,6 +20,8 @@ LAYERS = [   # name, layer, datatype, colour, dither pattern
     ("met2", 69, 20, 0xd02c9a, 8),
     ("via2", 69, 44, 0x404040, 0),
     ("met3", 70, 20, 0x2c6fd6, 13),
+    ("via3", 70, 44, 0x303030, 0),
+    ("met4", 71, 20, 0xe08a10, 4),
 ]
 WIDTH = 1600
 OVERSAMPLING = 2

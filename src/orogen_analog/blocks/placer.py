@@ -66,6 +66,8 @@ class Placement:
     lengths: dict = field(default_factory=dict)     # net -> um of top-level wire
     wires: dict = field(default_factory=dict)       # net -> (um of met2 stubs, um of met1 trunks)
     crossings: dict = field(default_factory=dict)   # net -> nets whose wires cross it
+    rails: dict = field(default_factory=dict)       # supply net -> (x0, y0, x1, y1) of its met3 rail
+    box: tuple = None                               # of every shape and array
 
 
 # RECORD
@@ -326,9 +328,11 @@ def place(plan, gds_dir):
     for net, (y0, y1) in rails.items():
         drawing.rect("metal3", left, y0, right, y1)
         drawing.label(net, "metal3", left, y0, left + RAIL_WIDTH, y1)
+        placement.rails[net] = (left, y0, right, y1)
     if side:
         y0, y1 = rails[plan.supplies[1]][0], rails[plan.supplies[0]][1]
         drawing.rect("metal3", side[0], y0, side[1], y1)
+        placement.rails[plan.supplies[2]] = (side[0], y0, side[1], y1)
         drawing.label(plan.supplies[2], "metal3", side[0], y0, side[1], y0 + RAIL_WIDTH)
 
     def stack(x, y):
@@ -361,6 +365,9 @@ def place(plan, gds_dir):
     # SUBCELLS
     for array in plan.arrays.values():
         drawing.place(array.cell, Path(gds_dir) / f"{array.cell}.gds", array.x, array.y)
+    boxes = [drawing.bbox()] + [array.box for array in plan.arrays.values()]
+    placement.box = (min(box[0] for box in boxes), min(box[1] for box in boxes),
+                     max(box[2] for box in boxes), max(box[3] for box in boxes))
     return placement
 
 
@@ -386,3 +393,241 @@ def dummy_lines(plan):
                 lines.append(f"XD_{array.cell}_{row_index}_{count} {left} {array.top(cells.off)} {right} "
                              f"{array.top(cells.bulk)} {cells.model} W={row.finger_w:g} L={row.l:g}")
     return lines
+
+
+# BLOCKS
+# A top cell of whole blocks, each placed by the origin of its own floorplan.
+# Nets between blocks run on met4, which no block uses: a horizontal trunk at y = track, a vertical drop
+# to each pin, and a via stack from the pin's metal up to met4.
+M4_WIDTH = 0.40          # covers via3 with the met4 enclosure
+M4_SPACE = 0.30          # met4.2
+VIA3 = 0.32              # via3 as Magic draws it
+M3_PAD = 0.50            # met3 around via2 and via3, at least met3.6 in area
+LABEL_LAYERS = {"metal1": 0, "metal2": 1, "metal3": 2}
+
+
+@dataclass
+class Block:
+    cell: str
+    x: float
+    y: float
+    nets: dict              # block port -> top net
+    plan: Floorplan
+    placement: Placement = None
+    box: tuple = None       # in top coordinates
+
+    def top(self, port):
+        return self.nets.get(port, port)
+
+
+@dataclass(frozen=True)
+class Link:
+    net: str
+    track: float
+    pins: tuple             # (block, port) of each end
+
+
+@dataclass(frozen=True)
+class Assembly:
+    cell: str
+    kit: str
+    ports: tuple
+    supplies: tuple
+    space: float
+    blocks: dict
+    links: tuple
+
+
+def subckt_ports(path, cell):
+    """The ports of .subckt CELL in a SPICE file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FloorplanError(f"no schematic at {path}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return tuple(words[2:])
+    raise FloorplanError(f"{path}: no .subckt {cell}")
+
+
+def parse_assembly(data, root, where="floorplan"):
+    root = Path(root)
+    cell = _need(data, "cell", str, where)
+    kit = _need(data, "kit", str, where)
+    pdk.rules(kit)
+    ports = subckt_ports(root / _need(data, "schematic", str, where), cell)
+    supplies = tuple(_need(data, "supplies", list, where))
+    if len(supplies) not in (2, 3) or not all(net in ports for net in supplies):
+        raise FloorplanError(f"{where}: supplies are two or three rail nets among the ports, top, bottom and left")
+    space = record.positive(_need(data, "space", float, where), "space", where, FloorplanError)
+
+    blocks = {}
+    for entry in _need(data, "block", list, where):
+        name = _need(entry, "cell", str, f"{where}: block")
+        here = f"{where}: block {name}"
+        if name in blocks:
+            raise FloorplanError(f"{here}: placed twice")
+        at = _need(entry, "at", list, here)
+        if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
+            raise FloorplanError(f"{here}: at is [x, y] in um")
+        plan = load(root / "designs" / f"{name}_floorplan.toml", root)
+        nets = dict(entry.get("nets", {}))
+        for port in nets:
+            if port not in plan.ports:
+                raise FloorplanError(f"{here}: {port} is no pin of {name}")
+        blocks[name] = Block(name, float(at[0]), float(at[1]), nets, plan)
+
+    links = []
+    for index, entry in enumerate(data.get("link", [])):
+        here = f"{where}: link {index + 1}"
+        net = _need(entry, "net", str, here)
+        track = float(_need(entry, "track", float, here))
+        pins = []
+        for text in _need(entry, "pins", list, here):
+            words = str(text).split()
+            if len(words) != 2 or words[0] not in blocks:
+                raise FloorplanError(f"{here} ({net}): pin {text!r} is not 'BLOCK PIN' of a placed block")
+            block = blocks[words[0]]
+            if words[1] not in block.plan.ports or block.top(words[1]) != net:
+                raise FloorplanError(f"{here} ({net}): {words[1]} of {words[0]} is not on net {net}")
+            pins.append((words[0], words[1]))
+        if len(pins) < 2:
+            raise FloorplanError(f"{here} ({net}): a link joins at least two pins")
+        links.append(Link(net, track, tuple(pins)))
+    return Assembly(cell, kit, ports, supplies, space, blocks, tuple(links))
+
+
+def load_assembly(path, root):
+    return parse_assembly(record.read_toml(path, "floorplan", FloorplanError), root, where=str(path))
+
+
+def _pin(block, port):
+    """(layer, x0, y0, x1, y1) in top coordinates of the label of a block's pin."""
+    for text, layer, x0, x1, y0, y1 in block.placement.drawing.labels:
+        if text == port:
+            return layer, block.x + x0, block.y + y0, block.x + x1, block.y + y1
+    raise FloorplanError(f"{block.cell} has no label {port}")
+
+
+def _check_blocks(plan):
+    placed = list(plan.blocks.values())
+    for k, first in enumerate(placed):
+        for second in placed[k + 1:]:
+            if _overlap(first.box, second.box, plan.space):
+                raise FloorplanError(f"{plan.cell}: blocks {first.cell} and {second.cell} overlap "
+                                     f"or sit closer than {plan.space:g} um")
+
+    # every net that leaves a block is a rail, a pin of the top cell or a link
+    linked = {link.net for link in plan.links}
+    holders = {}
+    for block in placed:
+        if block.plan.supplies[:2] != plan.supplies[:2]:
+            raise FloorplanError(f"{plan.cell}: {block.cell} has its rails in another order")
+        for port in block.plan.ports:
+            holders.setdefault(block.top(port), []).append(block.cell)
+    for net, cells in holders.items():
+        if net in plan.supplies or net in linked:
+            continue
+        if len(cells) > 1:
+            raise FloorplanError(f"{plan.cell}: net {net} is left unrouted between {' and '.join(cells)}")
+        if net not in plan.ports:
+            raise FloorplanError(f"{plan.cell}: net {net} of {cells[0]} is neither a pin nor linked")
+    for port in plan.ports:
+        if port not in holders:
+            raise FloorplanError(f"{plan.cell}: pin {port} is on no block")
+    for link in plan.links:
+        ends = {cell for cell, _ in link.pins}
+        if set(holders.get(link.net, [])) - ends:
+            raise FloorplanError(f"{plan.cell}: link of net {link.net} leaves out "
+                                 f"{', '.join(sorted(set(holders[link.net]) - ends))}")
+
+
+def place_blocks(plan, gds_dir):
+    for block in plan.blocks.values():
+        block.placement = place(block.plan, gds_dir)
+        x0, y0, x1, y1 = block.placement.box
+        block.box = (block.x + x0, block.y + y0, block.x + x1, block.y + y1)
+    _check_blocks(plan)
+    drawing = Drawing(pdk.rules(plan.kit))
+    placement = Placement(drawing)
+    blocks = list(plan.blocks.values())
+
+    def rail(block, net):
+        x0, y0, x1, y1 = block.placement.rails[net]
+        return block.x + x0, block.y + y0, block.x + x1, block.y + y1
+
+    # RAILS
+    # Each rail runs across every block at the height of the block that reaches furthest out, and a
+    # block whose own rail lies further in reaches it by a met3 strap from its rail's right end.
+    top_net, bottom_net = plan.supplies[:2]
+    for net, upward in ((top_net, True), (bottom_net, False)):
+        boxes = {block.cell: rail(block, net) for block in blocks}
+        outer = (max if upward else min)(boxes.values(), key=lambda box: box[3] if upward else box[1])
+        y0, y1 = outer[1], outer[3]
+        straps = []
+        for block in blocks:
+            box = boxes[block.cell]
+            if abs(box[1] - y0) < 1e-6 and abs(box[3] - y1) < 1e-6:
+                continue
+            x = box[2] - RAIL_WIDTH / 2
+            strap = (x - STRAP_WIDTH / 2, box[3], x + STRAP_WIDTH / 2, y0) if upward \
+                else (x - STRAP_WIDTH / 2, y1, x + STRAP_WIDTH / 2, box[1])
+            for other in blocks:
+                if _overlap(strap, other.box):
+                    raise FloorplanError(f"{plan.cell}: strap of {net} from {block.cell} crosses block {other.cell}")
+            straps.append(strap)
+        left = min([box[0] for box in boxes.values()] + [strap[0] for strap in straps])
+        right = max([box[2] for box in boxes.values()] + [strap[2] for strap in straps])
+        drawing.rect("metal3", left, y0, right, y1)
+        placement.rails[net] = (left, y0, right, y1)
+        for strap in straps:
+            drawing.rect("metal3", *strap)
+
+    # LINKS
+    rules = drawing.rules
+    via1 = rules["via.1a"] + 2 * rules["via.4a"]
+    segments = []        # (net, box) of every met4 wire
+    for link in plan.links:
+        ends = []
+        for cell, port in link.pins:
+            layer, x0, y0, x1, y1 = _pin(plan.blocks[cell], port)
+            if layer not in ("metal1", "metal2"):
+                raise FloorplanError(f"{plan.cell}: pin {port} of {cell} is on {layer}, not met1 or met2")
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            ends.append((x, y))
+            if layer == "metal1":
+                drawing.rect("m2contact", x - via1 / 2, y - via1 / 2, x + via1 / 2, y + via1 / 2)
+            drawing.rect("metal2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+            drawing.rect("m3contact", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+            drawing.rect("metal3", x - M3_PAD / 2, y - M3_PAD / 2, x + M3_PAD / 2, y + M3_PAD / 2)
+            drawing.rect("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
+            half = M4_WIDTH / 2
+            segments.append((link.net, (x - half, min(y, link.track) - half, x + half, max(y, link.track) + half)))
+        xs = [x for x, _ in ends]
+        half = M4_WIDTH / 2
+        segments.append((link.net, (min(xs) - half, link.track - half, max(xs) + half, link.track + half)))
+        placement.lengths[link.net] = max(xs) - min(xs) + sum(abs(y - link.track) for _, y in ends)
+    for k, (net, box) in enumerate(segments):
+        for other, second in segments[k + 1:]:
+            if net != other and _overlap(box, second, M4_SPACE - 1e-6):
+                raise FloorplanError(f"{plan.cell}: links of {net} and {other} come closer than met4.2")
+    for _, box in segments:
+        drawing.rect("metal4", *box)
+
+    # PINS
+    for port in plan.ports:
+        if port in (top_net, bottom_net):
+            x0, y0, _, y1 = placement.rails[port]
+            drawing.label(port, "metal3", x0, y0, x0 + RAIL_WIDTH, y1)
+            continue
+        block, name = next((block, name) for block in blocks for name in block.plan.ports if block.top(name) == port)
+        layer, x0, y0, x1, y1 = _pin(block, name)
+        drawing.rect(layer, x0, y0, x1, y1)
+        drawing.label(port, layer, x0, y0, x1, y1)
+
+    for block in blocks:
+        drawing.place(block.cell, Path(gds_dir) / f"{block.cell}.gds", block.x, block.y)
+    placement.box = (min(block.box[0] for block in blocks), min(block.box[1] for block in blocks),
+                     max(block.box[2] for block in blocks), max(block.box[3] for block in blocks))
+    return placement

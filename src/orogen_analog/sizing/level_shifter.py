@@ -21,8 +21,9 @@ INPUT = {"MIN": ("nmos_1v8", 1.0, 0.5), "MIP": ("pmos_1v8", 2.0, 1.0)}     # kin
 INPUT_L = 0.15
 # MOS capacitors that tip the latch towards out low while vdd rises with vddl absent: xb to vdd, x to vss
 SKEW = (10.0, 2.0, 5.0)
-# wiring of en and en_b in the extracted ota_rlcmfb at commit 05c6766 (python -m orogen_analog.wiring)
-WIRING_FF = {"en": 18.45, "en_b": 37.27}
+# wiring of en and en_b in the extracted ota_buffer, the OTA's own and the met4 links from the shifter
+# (python -m orogen_analog.wiring on the netlist of signoff run signoff/level_shifter.toml)
+WIRING_FF = {"en": 47.61, "en_b": 60.30}
 
 PORTS = ["in", "out", "out_b", "vdd", "vddl", "vss"]
 OTA = "designs/ota_rlcmfb.toml"

@@ -12,9 +12,10 @@ The OTAs `ota_rlcmfb` and `ota_conventional` are laid out whole: a placer under
 `designs/` and routes between them, and both pass DRC and LVS and are extracted with wire
 resistance (`doc/ota_rlcmfb.md`). The five primitives (`pair_nmos`, `mirror_nmos`, `mirror_pmos`,
 `triode_resistor` and `poly_resistor`) sign off alone as well (`doc/primitives.md`). The level
-shifter is drawn by the same placer, passes DRC and LVS and is extracted with wire resistance, and
-`ota_buffer`, the OTA behind it, is simulated as a schematic; its layout is next
-(`doc/level_shifter.md`). Everything not built or not met yet is listed in `signoff/pending`.
+shifter is drawn by the same placer, passes DRC and LVS and is extracted with wire resistance.
+`ota_buffer` is the OTA with the level shifter in front of its enable. The placer places the two
+blocks side by side and joins en and en_b on met4, and the cell passes DRC and LVS and is
+extracted with capacitance only (`doc/level_shifter.md`). Everything not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -26,9 +27,10 @@ make test       # pytest, the own layout check, then signoff run on every config
 ```
 
 `make layout-check` builds the layouts and runs the own guard-ring and dummy check,
-`checks/layout_check.py`, on every MOS array, on both OTAs and on the level shifter, and
-`checks/hvi_spacing.py`, the spacing of the 1.8 V devices to the thick ones, on the level shifter.
-`make picture` renders the layout of `ota_rlcmfb` to `doc/ota_rlcmfb.png` with KLayout.
+`checks/layout_check.py`, on every MOS array, on both OTAs, on the level shifter and on
+`ota_buffer`, and `checks/hvi_spacing.py`, the spacing of the 1.8 V devices to the thick ones, on
+the level shifter and on `ota_buffer`. `make picture` renders the layouts of `ota_rlcmfb` and
+`ota_buffer` to `doc/` with KLayout.
 
 Three small commands derive the figures of the design note:
 
@@ -43,7 +45,7 @@ again, when a sizing choice changes, by
 
 ```
 .venv/bin/python -m orogen_analog.tables.sweep    # gm/Id, gds, capacitance and logic drive tables, 15 ngspice runs
-.venv/bin/python -m orogen_analog.sizing          # designs/ota_rlcmfb.toml, designs/ota_conventional.toml
+.venv/bin/python -m orogen_analog.sizing          # designs/ota_rlcmfb.toml, ota_conventional.toml and level_shifter.toml
 ```
 
 and a test fails when a committed record differs from what the sizing code writes.
@@ -68,9 +70,9 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 | path | contents |
 |---|---|
-| `designs/` | sizing records, one per cell, and the floorplans of the OTAs and the level shifter |
+| `designs/` | sizing records, one per cell, and the floorplans of the OTAs, the level shifter and `ota_buffer` |
 | `src/orogen_analog/tables/` | device tables and the sweep that writes them |
-| `src/orogen_analog/sizing/` | hand sizing, a module per block (`ota.py`), and the corners and device tables they share (`common.py`) |
+| `src/orogen_analog/sizing/` | hand sizing, a module per block (`ota.py`, `level_shifter.py`), and the corners and device tables they share (`common.py`) |
 | `cells/` | schematic netlists, generated from the records |
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |

@@ -2,7 +2,7 @@
 
 `level_shifter` turns `in`, a 1.8 V logic signal on `vddl`, into the 3.3 V `out` (en) and `out_b` (en_b) that switch `ota_rlcmfb` on and off. `ota_buffer` is the OTA with the shifter in front of its enable: its pins are the OTA's, with `en_1v8` and `vddl` in place of `en` and `en_b`.
 
-`level_shifter` is laid out and signed off after extraction with wire resistance: `signoff run signoff/level_shifter.toml` at commit 24f1d09 ends SIGNOFF OPEN, with the switching, switching_mismatch and both power-up rows met at every corner and in every sample, and only `ioff` open, because `ota_buffer` has no layout yet. The figures of `ota_buffer` below are from its schematic, which signoff simulates where a cell has no layout.
+Both cells are laid out. `level_shifter` is extracted with wire resistance and `ota_buffer` with capacitance only (see Extraction of ota_buffer). In the run of this change (`signoff run signoff/level_shifter.toml`, the commit that added the `ota_buffer` layout) switching, switching_mismatch, both power-up rows, ioff and the stretch row delay are met after extraction at every corner and in every sample. The stretch rows enable_settle and area are missed and stand in `signoff/pending`.
 
 ## Circuit
 
@@ -76,35 +76,60 @@ n-well must lie 2.0 um from the vdd n-well (nwell.8). signoff's decks do not che
 The cell is 67.4 um by 32.4 um, 2180 um2, so the stretch row `area` (at most 1000 um2) is missed. The boxes of the four arrays alone take 1532 um2. The latch PMOS went from 1/2 um to 2/2 um in 0.5 um fingers (attempt D2), which widened its row and moved `shifter_pmos` 3.2 um to the right, and the skew capacitors from L = 4 um to 2 um (D3) left the floorplan as it was. No attempt at the area has been made yet.
 
 The cell passes the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (48
-devices, dummies included) in the run at 24f1d09, and the own layout check passes on the cell and on each of its arrays.
+devices, dummies included), and the own layout check passes on the cell and on each of its arrays.
+
+### ota_buffer
+
+![ota_buffer](ota_buffer.png)
+
+`ota_buffer` is written by the same placer from `designs/ota_buffer_floorplan.toml`, which places whole blocks, each by the origin of its own floorplan. The level shifter sits left of the OTA, 3 um from its box, with its vdd rail at the height of the OTA's. The OTA's en and en_b pins lie near its top edge, so the drops from the shifter's outputs up to the link tracks stay under 23 um. The shifter's vss rail reaches the OTA's by a met3 strap from its right end, and the vddl rail stays on the outer edge.
+
+en and en_b run on met4, which no block uses. Each net is a horizontal met4 track with a drop to each pin, and a via stack from the pin's met1 trunk up to met4. en runs over the OTA's vdd rail, which shields it from the OTA's nodes beneath. en_b runs 3.4 um above it, because a first layout with the two tracks 1 um apart over 95 um put 20.8 fF between them, and the two switch in opposite directions. A second layout with the shifter at the bottom had 100 um long drops 0.7 um apart at the shifter's end and still coupled 15.8 fF. The kept layout couples 6.9 fF:
+
+| net | wiring (fF) | largest couplings (fF) |
+|---|---|---|
+| en | 47.61 | vss 17.65, vdd 15.69, en_b 6.90 |
+| en_b | 60.30 | vss 35.54, en 6.90, vdd 6.70, nb 3.75 |
+
+These are the wiring of the OTA and of the links together (`python -m orogen_analog.wiring` on the extracted `ota_buffer`), and the switching bench adds them to its load.
+
+The cell is 228.2 um by 116.4 um, 26554 um2. It passes the kit's KLayout DRC deck, Magic's full rules and LVS with pins and sizes (180 devices and 9 pins). The own layout check finds 113 NMOS and 64 PMOS gates, every row with a dummy at both ends, and closed rings. `checks/hvi_spacing.py` measures 5.415 um from 1.8 V diffusion to HVI and 27.33 um from the vddl n-well to the thick n-wells, as in the shifter alone. `tests/test_placer.py` holds the rails, the links and the pin labels of the placed blocks, and eight bad floorplans that must each be refused with their own message.
+
+### Extraction of ota_buffer
+
+The OTA's own configuration extracts it with wire resistance, which gives 20,044 resistors in `ota_buffer`. On that netlist the enable transient did not run. ngspice stopped with "timestep too small" on a gate node of MT or on t, in power-down before the edge, at ff_2v7_hot, ff_3v6_cold, ss_3v6_hot, tt_2v7 and tt_3v6. The six runs that went on had not ended after 7 to 14 minutes, and were stopped. Sparse in place of KLU, gear integration, itl4 = 100 and cshunt = 1e-17 F each failed at tt_3v6 in the same way. rshunt = 1e12 ohm and gmin = 1e-10 S failed or add leakage of their own to ioff (2.46 and 20.9 nA at tt_3v6 against 0.23 nA). The extracted `ota_rlcmfb` alone, with en and en_b from ideal sources, ran 3 us of the same power-down in 48 s, so even a run that works takes about 15 minutes for the 57 us window.
+
+With capacitance only, a run takes about 20 s, so `ota_buffer` is extracted that way, and the item stays in `signoff/pending` (`extraction:ota_buffer:rc`). Both rows of `ota_buffer` depend little on wire resistance. ioff is a DC current, and the settle of 6 to 13 us is some thousand times longer than any RC of the wiring. ioff does differ between the two extractions, because they assign the shared diffusion strips differently: the source area of the thick NMOS adds up to 426 um2 in one and 124 um2 in the other, and the junction leakage at 125 C follows it. ioff with wire resistance, from the op of the stopped runs, reads 0.15 to 2.45 nA at eleven corners, against 0.15 to 4.56 nA with capacitance only.
 
 ## Benches
 
 | bench | set-up | figures |
 |---|---|---|
-| switching | vdd ramps in 1 us with vddl and `in` at 0 V, vddl ramps at 3 us, `in` rises at 6 us and falls at 8 us; `out` and `out_b` loaded with kit instances of the OTA's switches, sized from `designs/ota_rlcmfb.toml`, and the extracted wiring of en and en_b (18.45 and 37.27 fF at 05c6766) | `powerup_off`, `polarity_ok` (both outputs within 10 % of their rails at fixed times), `delay_ns` (the slowest of the four output edges) |
+| switching | vdd ramps in 1 us with vddl and `in` at 0 V, vddl ramps at 3 us, `in` rises at 6 us and falls at 8 us; `out` and `out_b` loaded with kit instances of the OTA's switches, sized from `designs/ota_rlcmfb.toml`, and the extracted wiring of en and en_b (47.61 and 60.30 fF in `ota_buffer`) | `powerup_off`, `polarity_ok` (both outputs within 10 % of their rails at fixed times), `delay_ns` (the slowest of the four output edges) |
 | enable | `ota_buffer` as a follower into 2 pF, `en_1v8` low at the operating point, then rising at 1 us with vout held at vss by a bench switch until the edge; a window of twice the longest hand start-up at a 2 ns step | `ioff_na` (vdd and vddl pins and the bench's IREF copy), `settle_us` (the last time that vout lies outside 1 % of its final value) |
 
 The enable bench feeds ibias from an IREF copy of W = 4 um, L = 2 um. In power-down ibias rises to vdd, and the 40/20 um copy of the OTA's benches then holds enough charge on its own nodes to hand nb some 0.5 mA at the edge. Before the latch was widened, vout settled in 1.15 us at tt with the 40/20 um copy and in 9.65 us with the small one. The first figure is the bench's, not the OTA's, so the small copy stays. `tests/test_shifter_benches.py` holds ioff at ff_2v7_hot against a second deck in which each device of the buffer stands alone between sources at the bench's power-down node voltages, and the currents of all devices into vss add up to 1.05 nA against the bench's 1.06 nA. It also runs both decks on ideal stand-ins: the slower output in both orders, outputs just inside and just outside the 10 % rail band, ioff summed from known currents, settle against ln 100 R C, and a stand-in with a port missing, which must fail.
 
 ## Figures
 
-switching, switching_mismatch, powerup_off and powerup_off_mismatch are met after extraction at every corner and in all 80 mismatch samples (40 at each of ss_2v7_cold and sf_2v7_cold) in the run at 24f1d09. `powerup_off` and `powerup_off_mismatch` are rows of our own. ioff and enable_settle are read on the schematic of `ota_buffer`.
+The extracted columns are from the run of this change and the schematic columns from `signoff sim signoff/level_shifter.toml switching enable --schematic --samples 0` on the same tree. switching, switching_mismatch, powerup_off and powerup_off_mismatch are met at every corner and in all 80 mismatch samples (40 at each of ss_2v7_cold and sf_2v7_cold), on both. `powerup_off` and `powerup_off_mismatch` are rows of our own.
 
-| corner | switching | powerup_off | ioff, schematic (nA) | start-up by hand (us) | enable_settle, schematic (us) |
-|---|---|---|---|---|---|
-| tt | 1 | 1 | 0.21 | 23.1 | 8.93 |
-| tt_2v7 | 1 | 1 | 0.17 | 23.2 | 8.99 |
-| tt_3v6 | 1 | 1 | 0.23 | 23.1 | 8.89 |
-| ss_2v7_hot | 1 | 1 | 0.47 | 18.6 | 6.62 |
-| ss_2v7_cold | 1 | 1 | 0.15 | 27.4 | 12.14 |
-| ss_3v6_hot | 1 | 1 | 0.54 | 18.5 | 6.26 |
-| ff_2v7_hot | 1 | 1 | 1.06 | 17.4 | 5.80 |
-| ff_3v6_cold | 1 | 1 | 0.21 | 26.2 | 10.74 |
-| sf_2v7_cold | 1 | 1 | 0.15 |  | 11.67 |
-| sf_3v6_cold | 1 | 1 | 0.21 | 25.4 | 11.55 |
-| fs_2v7_hot | 1 | 1 | 0.37 | 19.3 | 6.52 |
-| fs_3v6_cold | 1 | 1 | 0.21 | 28.2 | 11.28 |
+| corner | switching, powerup_off | delay, schematic (ns) | delay, extracted (ns) | ioff, schematic (nA) | ioff, extracted (nA) | start-up by hand (us) | enable_settle, schematic (us) | enable_settle, extracted (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1, 1 | 8.73 | 10.81 | 0.21 | 0.21 | 23.1 | 8.93 | 9.83 |
+| tt_2v7 | 1, 1 | 10.27 | 12.78 | 0.17 | 0.17 | 23.2 | 8.99 | 9.88 |
+| tt_3v6 | 1, 1 | 8.37 | 10.34 | 0.23 | 0.23 | 23.1 | 8.89 | 9.82 |
+| ss_2v7_hot | 1, 1 | 14.54 | 18.02 | 0.47 | 3.97 | 18.6 | 6.62 | 7.27 |
+| ss_2v7_cold | 1, 1 | 10.38 | 13.15 | 0.15 | 0.15 | 27.4 | 12.14 | 13.30 |
+| ss_3v6_hot | 1, 1 | 13.01 | 16.19 | 0.54 | 4.04 | 18.5 | 6.26 | 6.91 |
+| ff_2v7_hot | 1, 1 | 10.95 | 13.43 | 1.06 | 4.56 | 17.4 | 5.80 | 6.36 |
+| ff_3v6_cold | 1, 1 | 5.85 | 7.24 | 0.21 | 0.21 | 26.2 | 10.74 | 11.77 |
+| sf_2v7_cold | 1, 1 | 9.25 | 11.70 | 0.15 | 0.15 |  | 11.67 | 12.74 |
+| sf_3v6_cold | 1, 1 | 7.65 | 9.55 | 0.21 | 0.21 | 25.4 | 11.55 | 12.67 |
+| fs_2v7_hot | 1, 1 | 13.83 | 17.03 | 0.37 | 3.87 | 19.3 | 6.52 | 7.12 |
+| fs_3v6_cold | 1, 1 | 6.53 | 8.14 | 0.21 | 0.21 | 28.2 | 11.28 | 12.46 |
+
+At the hot corners ioff grows from the schematic to the extracted cell, because the schematic carries no diffusion areas and the extracted netlist does, with their junction leakage. Cold, the extracted figure equals the schematic one to 2 %.
 
 The slow edge is out_b falling, which waits for x to rise through the latch PMOS MX2. Extraction adds about 25 % to the delay, because x and xb carry 30.8 and 28.8 fF of wiring (`python -m orogen_analog.wiring build/extracted/level_shifter.spice x xb`), most of it inside the arrays. With wire resistance a switching run of the extracted cell took 49.6 s on one core under ngspice's default solver and 17.6 s under KLU with the same figures, so the configuration runs KLU as the OTA's does, and the bench's 5 ns step shortens it further.
 
@@ -147,6 +172,6 @@ With K12 the settle is 0.15 to 0.8 us at eight corners, so the charge is of the 
 
 ## Open
 
-- `ota_buffer` has no layout, so `ioff` is met on the schematic only.
-- `enable_settle` (at most 2 us) reads 5.8 to 12.1 us, and the best of three attempts 7.3 us (see Start-up attempts). A kept aid changes the signed-off OTA.
+- `enable_settle` (at most 2 us) reads 6.4 to 13.3 us after extraction, and the best of three attempts 7.3 us on the schematic (see Start-up attempts). A kept aid changes the signed-off OTA.
 - The stretch row `area` reads 2180 um2 against 1000 um2, with no attempt yet.
+- `ota_buffer` is extracted with capacitance only (see Extraction of ota_buffer).
