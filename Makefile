@@ -7,7 +7,7 @@ MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_
             shifter_nmos shifter_pmos shifter_nmos_1v8 shifter_pmos_1v8
 BLOCKS = ota_rlcmfb ota_conventional level_shifter ota_buffer
 
-.PHONY: all install build main test cells layouts layout-check picture slew-test lock clean
+.PHONY: all install build main test cells layouts layout-check picture lefs lef-views slew-test lock clean
 
 all: main
 
@@ -41,6 +41,14 @@ layouts: install
 layout-check: layouts
 	$(PYTHON) checks/layout_check.py $(MOS_CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 	PYTHONPATH=src $(PYTHON) checks/hvi_spacing.py build/gds/level_shifter.gds build/gds/ota_buffer.gds
+
+# the LEF views of the handed-over cells; lef-views refreshes the committed copies, which signoff's
+# rebuilt check holds equal to build/lef
+lefs: layouts
+	PYTHONPATH=src $(PYTHON) -m orogen_analog lefs
+
+lef-views: lefs
+	cp build/lef/ota_rlcmfb.lef build/lef/level_shifter.lef build/lef/ota_buffer.lef views/
 
 # the layout pictures of the design notes
 picture: layouts

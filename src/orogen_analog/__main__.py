@@ -13,6 +13,7 @@ RESISTORS = ["poly_resistor"]
 CIRCUITS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
 BLOCKS = ["ota_rlcmfb", "ota_conventional", "level_shifter"]
 ASSEMBLIES = ["ota_buffer"]
+HANDED_OVER = ["ota_rlcmfb", "level_shifter", "ota_buffer"]
 BUFFER_PORTS = ["vdd", "vss", "inp", "inn", "vo", "vout", "ibias", "en_1v8", "vddl"]
 OTA_BENCHES = ["openloop", "loopgain", "follower", "slew", "psrr", "cmrr", "noise"]
 
@@ -115,7 +116,12 @@ def build_benches(root):
     print("benches/enable.sp")
 
 
-STEPS = {"cells": build_cells, "layouts": build_layouts, "benches": build_benches}
+def build_lefs(root):
+    for name in HANDED_OVER:
+        print(magic.write_lef(root / "build" / "gds" / f"{name}.gds", name, root / "build" / "lef").relative_to(root))
+
+
+STEPS = {"cells": build_cells, "layouts": build_layouts, "lefs": build_lefs, "benches": build_benches}
 
 
 def main(argv=None):

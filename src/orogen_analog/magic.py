@@ -83,29 +83,60 @@ class Drawing:
         return "\n".join(lines) + "\n"
 
 
-def run(drawing, cell, out_dir, timeout=600):
+def _magic(script, work, timeout):
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
-    out_dir = Path(out_dir).resolve()
-    work = out_dir / f".{cell}.magic"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    gds = out_dir / f"{cell}.gds"
-    if gds.exists():
-        gds.unlink()
-    script = work / f"{cell}.tcl"
-    script.write_text(drawing.tcl(cell, gds))
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")), str(script)],
         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
     )
     output = result.stdout + result.stderr
     (work / "magic.log").write_text(output)
-    fault = MAGIC_FAULTS.search(output)
+    return result.returncode, MAGIC_FAULTS.search(output)
+
+
+def _work(out_dir, cell, kind):
+    work = out_dir / f".{cell}.{kind}"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    return work
+
+
+def run(drawing, cell, out_dir, timeout=600):
+    out_dir = Path(out_dir).resolve()
+    work = _work(out_dir, cell, "magic")
+    gds = out_dir / f"{cell}.gds"
+    if gds.exists():
+        gds.unlink()
+    script = work / f"{cell}.tcl"
+    script.write_text(drawing.tcl(cell, gds))
+    status, fault = _magic(script, work, timeout)
     if fault:
         gds.unlink(missing_ok=True)
         raise LayoutError(f"magic stopped short of {gds.name} ({fault.group(0)}); see {work / 'magic.log'}")
-    if result.returncode != 0 or not gds.is_file():
+    if status != 0 or not gds.is_file():
         raise LayoutError(f"magic did not write {gds.name}; see {work / 'magic.log'}")
     return gds
+
+
+# LEF
+# Every label of the GDS becomes a port, each pin is the label's own shape on its metal, and the rest
+# of each layer is one obstruction, so that no router enters the block.
+def write_lef(gds, cell, out_dir, timeout=600):
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise LayoutError(f"no GDS at {gds} for the LEF of {cell}")
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    work = _work(out_dir, cell, "lef.magic")
+    lef = out_dir / f"{cell}.lef"
+    lef.unlink(missing_ok=True)
+    script = work / f"{cell}.tcl"
+    script.write_text("\n".join(["drc off", f"gds read {gds}", f"load {cell}", "select top cell", "port makeall",
+                                 f"lef write {lef} -hide -pinonly", "quit -noprompt", ""]))
+    status, fault = _magic(script, work, timeout)
+    if fault or status != 0 or not lef.is_file():
+        lef.unlink(missing_ok=True)
+        raise LayoutError(f"magic did not write {lef.name}; see {work / 'magic.log'}")
+    return lef
