@@ -7,7 +7,7 @@ MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_
             shifter_nmos shifter_pmos shifter_nmos_1v8 shifter_pmos_1v8
 BLOCKS = ota_rlcmfb ota_conventional level_shifter ota_buffer
 
-.PHONY: all install build main test cells layouts layout-check picture lefs lef-views slew-test lock clean
+.PHONY: all install build main test cells layouts layout-check picture lefs lef-views symbols slew-test lock clean
 
 all: main
 
@@ -49,6 +49,10 @@ lefs: layouts
 
 lef-views: lefs
 	cp build/lef/ota_rlcmfb.lef build/lef/level_shifter.lef build/lef/ota_buffer.lef views/
+
+# the xschem symbols of the handed-over cells, from the ports of their netlists
+symbols: cells
+	PYTHONPATH=src $(PYTHON) -m orogen_analog.symbol
 
 # the layout pictures of the design notes
 picture: layouts
