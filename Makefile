@@ -6,8 +6,9 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 MOS_CELLS = pair_nmos mirror_nmos mirror_pmos triode_resistor bias_nmos replica_pmos supply_pmos mirror_pmos_diode \
             shifter_nmos shifter_pmos shifter_nmos_1v8 shifter_pmos_1v8
 BLOCKS = ota_rlcmfb ota_conventional level_shifter ota_buffer
+VA_MODELS = ota_rlcmfb ota_buffer
 
-.PHONY: all install build main test cells layouts layout-check picture lefs lef-views symbols slew-test lock clean
+.PHONY: all install build main test cells layouts layout-check picture lefs lef-views symbols slew-test models model-test lock clean
 
 all: main
 
@@ -18,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 install: $(VENV)/installed
 
-build: install
+build: install models
 	$(PYTHON) -m orogen_analog all
 
 main: build
@@ -62,6 +63,19 @@ picture: layouts
 # the own test of the shared slew macro, run on this folder's own sources (fault sr_swapped)
 slew-test: install
 	PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_slew_macro.py
+
+# the Verilog-A views, compiled by OpenVAF
+models: $(VA_MODELS:%=build/osdi/%.osdi)
+
+build/osdi/%.osdi: views/%.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+# the Verilog-A views against the extracted netlists at tt (fault va_limits_swapped)
+model-test: install models
+	signoff extract signoff/ota.toml ota_rlcmfb
+	signoff extract signoff/level_shifter.toml ota_buffer
+	PYTHONPATH=src $(PYTHON) -m orogen_analog.model_check
 
 # developers only: refresh the locked copies beside the configurations
 lock:

@@ -1,0 +1,11 @@
+iq_ua = "10.7 uA"
+gain_db = 72.687
+ugf_mhz = 23.319
+pm_deg = 52.145
+iout_pos_ua = 70.635
+iout_neg_ua = 23.579
+sr_rise = 8.950
+sr_fall = 10.004
+offset_mv = -0.207
+ioff_na = 0.2061
+settle_us = 9.831

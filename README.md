@@ -15,7 +15,9 @@ resistance (`doc/ota_rlcmfb.md`). The five primitives (`pair_nmos`, `mirror_nmos
 shifter is drawn by the same placer, passes DRC and LVS and is extracted with wire resistance.
 `ota_buffer` is the OTA with the level shifter in front of its enable. The placer places the two
 blocks side by side and joins en and en_b on met4, and the cell passes DRC and LVS and is
-extracted with capacitance only (`doc/level_shifter.md`). Everything not built or not met yet is listed in `signoff/pending`.
+extracted with capacitance only (`doc/level_shifter.md`). The three cells are handed over with
+xschem symbols and testbenches, LEF, datasheets and, for the two OTA cells, Verilog-A models
+(`doc/views.md`). Everything not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -50,6 +52,27 @@ again, when a sizing choice changes, by
 
 and a test fails when a committed record differs from what the sizing code writes.
 
+## Hand-over views
+
+The views of `ota_rlcmfb`, `level_shifter` and `ota_buffer` are under `views/`, and
+`doc/views.md` describes each. `make` builds the LEF files and compiles the Verilog-A models, and
+these commands write the rest again after a change:
+
+```
+make symbols                  # views/NAME.sym from the ports of cells/NAME.spice
+make lef-views                # views/NAME.lef from the GDS, which signoff holds equal to build/lef
+make model-test               # the Verilog-A models against the extracted netlists at tt
+.venv/bin/python -m orogen_analog.datasheet record -- signoff run signoff/ota.toml
+.venv/bin/python -m orogen_analog.datasheet record -- signoff sim signoff/ota.toml openloop loopgain follower slew psrr cmrr noise compare --schematic --samples 0 --out build/signoff/ota.schematic
+.venv/bin/python -m orogen_analog.datasheet ota_rlcmfb   # doc/ota_rlcmfb_datasheet.md and its plots
+```
+
+The level shifter's datasheets take the same two runs of `signoff/level_shifter.toml` (benches
+switching and enable, folder `build/signoff/level_shifter.schematic`). To open a symbol or testbench,
+start xschem in `views/` with `PDK_ROOT` set (`cd views && xschem ota_rlcmfb_tb.sch`). In ngspice a
+model is loaded with `osdi build/osdi/ota_rlcmfb.osdi` in `.spiceinit` and placed as
+`N1 vdd vss inp inn vo vout ibias en en_b ota_rlcmfb_va` with `.model ota_rlcmfb_va ota_rlcmfb`.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -62,7 +85,9 @@ failed stands in `signoff/pending`.
 | Magic | runs the layout scripts and writes GDS, with the kit's `sky130A.magicrc` |
 | Netgen | LVS, run by signoff |
 | KLayout | DRC deck, run by signoff; its Python module (`klayout` from PyPI) runs the own layout check |
-| Python 3.11 | the library, with Jinja2, klayout and pytest from PyPI; `.ci/run` installs python3-venv for the Makefile's venv |
+| xschem | netlists the testbenches in `views/` |
+| OpenVAF | compiles the Verilog-A models to `build/osdi/` |
+| Python 3.11 | the library, with Jinja2, klayout, matplotlib and pytest from PyPI; `.ci/run` installs python3-venv for the Makefile's venv |
 
 The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in `.venv`.
 
@@ -77,10 +102,12 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 | `benches/` | ngspice decks, rendered from `src/orogen_analog/templates/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `checks/` | the own layout checks |
+| `views/` | symbols, xschem testbenches, LEF and Verilog-A of the handed-over cells |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/ota_rlcmfb.md` | the OTA's sizing, layout and figures over the corners, schematic and extracted |
 | `doc/primitives.md` | the primitives, their benches and figures after extraction, and the own layout check |
 | `doc/level_shifter.md` | the level shifter and `ota_buffer`: sizing, layout, benches and figures |
+| `doc/views.md`, `doc/NAME_datasheet.md` | the hand-over views, and the generated datasheets of the three cells |
 | `build/` | GDS and sign-off runs, never committed |
 
 ## CI time

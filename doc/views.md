@@ -1,0 +1,92 @@
+# Hand-over views
+
+We hand over `ota_rlcmfb`, `level_shifter` and `ota_buffer` with an xschem symbol and testbench, a LEF, a datasheet and, for the two OTA cells, a Verilog-A model. The conventional OTA is a reference and gets none. Every view is built from the cells as they are signed off, and the design notes (`doc/ota_rlcmfb.md`, `doc/level_shifter.md`) hold the history behind the figures.
+
+| view | files | written by | held by |
+|---|---|---|---|
+| symbol | `views/NAME.sym` | `python -m orogen_analog.symbol`, from the `.subckt` line of `cells/NAME.spice` | `tests/test_symbols.py` |
+| testbench | `views/NAME_tb.sch`, `views/xschemrc` | by hand in xschem's format | `tests/test_xschem_tb.py` |
+| LEF | `views/NAME.lef` | `make lef-views`, Magic's `lef write` on the GDS | signoff's `lef` and `rebuilt` checks |
+| Verilog-A | `views/ota_rlcmfb.va`, `views/ota_buffer.va` | by hand | `make model-test`, `tests/test_verilog_a.py` |
+| datasheet | `doc/NAME_datasheet.md` and its plots | `python -m orogen_analog.datasheet NAME` | `tests/test_datasheet.py` |
+
+## Symbols and testbenches
+
+Inputs sit on the left of a symbol, outputs on the right, vdd and vddl on top and vss at the bottom, and the pins keep the order of the `.subckt` line. Each symbol includes its cell's netlist when xschem netlists it, so a testbench needs only the kit's corner symbol. `ota_buffer.spice` holds the OTA but not the level shifter, so a schematic that places `ota_buffer` must also include `cells/level_shifter.spice`, as its testbench does.
+
+| testbench | set-up | prints | project bench at tt, schematic |
+|---|---|---|---|
+| `ota_rlcmfb_tb.sch` | follower into 2 pF, 0.25 uA into ibias, en high | `bw_mhz` 11.178 | follower, 11.178 |
+| `ota_buffer_tb.sch` | the same, en_1v8 at 1.8 V | `bw_mhz` 11.178 | follower of `ota_rlcmfb`, 11.178 |
+| `level_shifter_tb.sch` | pulse on in, the switching bench's load on out and out_b | `delay_ns` 8.732 | switching, 8.732 |
+
+The test netlists each testbench in batch (`xschem -n -s -q -x -r --rcfile views/xschemrc -o DIR views/NAME_tb.sch`), runs it in ngspice at tt and requires the figure to lie within 5 % of the project's bench, run by `signoff sim ... --schematic --corner tt` in the same test. The figures above are from that test. The load of `level_shifter_tb.sch` is copied from `benches/switching.sp`, so a change of that load must be copied too, and the 5 % comparison catches a larger drift. To open a testbench, start xschem in `views/` with `PDK_ROOT` set, so that `views/xschemrc` is read.
+
+## LEF
+
+`make lefs` writes `build/lef/NAME.lef` with Magic from the GDS. Every label of the top cell becomes a pin, each pin is the label's own shape on its metal, and the rest of every layer is one obstruction (`lef write -hide -pinonly`), so no router enters the block.
+
+| cell | size (um) | pins on met3 | pins on met2 | pins on met1 |
+|---|---|---|---|---|
+| `ota_rlcmfb` | 157.82 x 114.26 | vdd, vss | inp, inn, vout, ibias | vo, en, en_b |
+| `level_shifter` | 67.35 x 32.37 | vdd, vss, vddl | | in, out, out_b |
+| `ota_buffer` | 228.17 x 116.38 | vdd, vss, vddl | inp, inn, vout, ibias | vo, en_1v8 |
+
+The supply pins are the 2 um squares at the left end of each rail. Both configurations name the committed LEF, so signoff's `lef` check judges it, and `[[rebuilt]]` requires it to equal the one just built. After a layout change, `make lef-views` refreshes the committed copies.
+
+## Verilog-A models
+
+`views/ota_rlcmfb.va` and `views/ota_buffer.va` are behavioural models for system simulation, compiled by OpenVAF to `build/osdi/` in `make build`. `ota_buffer.va` holds the same OTA model with the level shifter's enable and a start-up timer added, because OpenVAF takes one module per file. ngspice loads a model with `osdi FILE` in `.spiceinit`, and an instance is written as `N1 ... ota_rlcmfb_va` with `.model ota_rlcmfb_va ota_rlcmfb`, with the ports of the `.subckt` line.
+
+The OTA model is built as follows:
+
+- Each input device is exponential in its Vgs, with gm_pair at itail/2 and the offset vos added at inp. The tail node t holds c_t, so a fast step on one gate draws more than the tail current until t follows.
+- The pair's difference current, scaled to volts at the input, charges a node with the pole at a and b.
+- M3P and M4P are logistic functions of that node. Each rises from zero to its peak (isrc for M3P, isnk for M4P) with a slope of gm/2 at ibranch.
+- A node cm stands for the joint fall of a and b. It is charged by the pair current in excess of itail, through a drive with zero slope at rest, and recovers with tau_cm. It opens M3P and M4P together, which gives the stall of the rising edge that the extracted netlist shows after the tail node's spike.
+- M4P charges the mirror node d, and M6 is exponential in V(d) with the pole f_d at rest. M6 lets go more slowly than it takes hold.
+- vo has ro = A0/gm to mid-supply and c_vo to vss, and Rs is a real resistor from vo to vout.
+- vdd carries iq less IREF, and ibias sinks IREF while en is high and en_b low.
+- In `ota_buffer`, en_1v8 is compared with vddl/2. With it low the output, the bias and ibias are off and vdd draws ioff. After the rising edge a timer holds the bias off for t_start. A constant-rate timer is used, because an exponential one with a 14 us time constant switched on at about 7 us under KLU and at 9.9 us under ngspice's default solver.
+
+| parameter | value | source |
+|---|---|---|
+| itail, gm_pair, ibranch | 5.01 uA, 45.7 uS, 2.5 uA | hand analysis at tt, `designs/ota_rlcmfb.toml` |
+| c_t | 0.2 pF | 109 fF of extracted wiring on t and the junctions of MT, by hand |
+| vos | -0.21 mV | systematic offset after extraction, at tt |
+| gain_db | 72.98 dB | loop gain at 1 Hz on the extracted netlist |
+| gm | 1.5 mS | set against the extracted UGF of 23.32 MHz |
+| f_ab | 2.05 MHz | pole of a and b on the extracted netlist |
+| f_d | 30 MHz | set against the extracted phase margin of 52.14 deg |
+| rs | 8.6 kohm | from the extracted zero at 9.25 MHz with CL = 2 pF |
+| c_vo | 50.3 fF | devices, junctions and wiring at vo |
+| c_cm | 152.2 fF | a and b together, from the extracted capacitance table of `doc/ota_rlcmfb.md` |
+| tau_cm | 13 ns | recovery of the mean of a and b on the extracted slew bench at tt |
+| v_cm | 0.1 V | set against the extracted SR+, so SR+ agrees partly by construction |
+| isrc, isnk | 70.64 uA, 23.58 uA | extracted peak source and sink currents at tt |
+| iq | 10.74 uA | extracted, IREF included |
+| ioff, t_start | 0.21 nA, 9.83 us | `ota_buffer` enable bench, extracted at tt |
+
+`make model-test` (and `tests/test_verilog_a.py`) runs the project's openloop, loopgain, slew and enable decks, and a follower operating point for the offset, at tt on both the models and the extracted netlists, and compares them. The source and sink limits are judged on the peak currents, because at vout both edges follow Rs CL (design review V2), and the SR+ and SR- tolerances stay under half of their 1.05 V/us gap. The figures below are from `make model-test` on the tree of this change.
+
+| figure at tt | model | extracted | tolerance |
+|---|---|---|---|
+| iq (uA) | 10.74 | 10.74 | 2 % |
+| gain (dB) | 72.73 | 72.69 | 0.5 dB |
+| UGF (MHz) | 23.32 | 23.32 | 5 % |
+| pm (deg) | 52.02 | 52.14 | 2 deg |
+| iout_pos_ua (uA) | 63.97 | 70.64 | 30 % |
+| iout_neg_ua (uA) | 20.83 | 23.58 | 30 % |
+| SR+ (V/us) | 9.02 | 8.95 | 0.45 V/us |
+| SR- (V/us) | 9.78 | 10.00 | 0.45 V/us |
+| offset (mV) | -0.210 | -0.207 | 0.02 mV |
+| ioff, buffer (nA) | 0.210 | 0.206 | 10 % |
+| start-up, buffer (us) | 9.90 | 9.83 | 5 % |
+
+The first model had no cm node and read SR+ 10.96 V/us. A cm node driven by max(i1 + i2 - itail, 0) met SR+ (9.01 V/us) but cost 2.1 deg of phase margin, because the kink at the operating point let cm into the small-signal loop. The kept drive has zero slope at rest. The model does not carry the memory of the previous edge: on the extracted netlist a and b are still about 0.6 V low 100 ns after a falling edge, and recover with about 80 ns.
+
+The fault `va_limits_swapped` (`tests/faults/va_limits_swapped.patch`) swaps isrc and isnk. The check then reads iout_pos_ua 22.4 uA against 70.6 uA and fails on iout_pos_ua and SR+. One slew bench takes 11.0 s on the extracted netlist and 3.5 s on the model, a ratio of 3.2 in the same run. Both spend about 3.3 s loading the kit's models for the bench's IREF devices, and the transient alone took 0.024 s on the model against 5.5 s on the netlist in a separate timed run.
+
+## Datasheets
+
+A datasheet takes its figures from one `signoff run` of the cell's configuration and one `signoff sim --schematic` run. signoff's report names its inputs by hash but no commit, so each run is made through `python -m orogen_analog.datasheet record -- COMMAND`, which writes the commit, the state of the tree before and after, the command and the hash of `spec/values.csv` into the run folder. The generator refuses a run without that record, a garbled or missing `values.csv` and a row without a figure. The Bode, step and switching plots are drawn from the files that the openloop, slew and switching benches write into their run folders (`bode.data`, `step.data`, `switching.data`).
