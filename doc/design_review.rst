@@ -61,8 +61,9 @@ those commits (``doc/ota_rlcmfb.md``).
      - Series switch on ibias, nb, vbr and d pulled down, c tied to vdd, the replica chain
        opened; every bench feeds IREF from vdd through a bench PMOS source.
      - The switches of the netlist are held by ``tests/test_ota_netlist.py``; every OTA bench feeds
-       IREF through the bench PMOS source of ``templates/ota_common.j2``. ioff stays pending as
-       ``level_shifter:spec:ioff`` until the enable bench exists.
+       IREF through the bench PMOS source of ``templates/ota_common.j2``. The row ioff of
+       ``signoff/level_shifter.toml`` reads 0.15 to 4.56 nA on the extracted ``ota_buffer``
+       (``doc/level_shifter.md``).
    * - R5
      - The 20-80 % slew measure never completes on the conventional OTA, which voids the compare
        run.
@@ -239,14 +240,18 @@ those commits (``doc/ota_rlcmfb.md``).
        step from it; the settle reads 5.8 to 12.1 us on the schematic and 6.4 to 13.3 us on the
        extracted ``ota_buffer``, where a run takes about 20 s. Three attempts with a kick
        capacitor from en to nb (``doc/level_shifter.md``) brought it to 7.3 us at best, and none is
-       kept: ``plan:row:level_shifter:enable_settle`` in ``signoff/pending``.
+       kept: ``stretch:level_shifter:enable_settle`` in ``signoff/pending``.
    * - V2
      - The edges at vout follow Rs and CL, so a Verilog-A model with SR+ and SR- swapped still
        matches both edges at tt.
      - serious
      - The model's limits and the swap case are checked on the peak output currents, where a
        swap is a factor of three.
-     - Not built yet: ``plan:views`` in ``signoff/pending``.
+     - ``make model-test`` and ``tests/test_verilog_a.py`` judge the model's limits on
+       ``iout_pos_ua`` and ``iout_neg_ua`` (30 %) and SR+ and SR- at 0.45 V/us each, under half of
+       their 1.05 V/us gap, and refuse wider slew tolerances. The fault ``va_limits_swapped`` in
+       ``signoff/ota.toml`` swaps the limits, and the check fails on iout_pos_ua (22.4 against
+       70.6 uA) and SR+ (``doc/views.md``).
    * - V3
      - The extracted OTA holds wiring only, so a switching bench loaded by it sees some twenty
        times too little gate charge on en and en_b.
@@ -275,7 +280,9 @@ those commits (``doc/ota_rlcmfb.md``).
      - serious
      - Datasheets are written as ``doc/NAME_datasheet.md``; the level shifter's testbench pulses
        ``in`` and carries the switching bench's load.
-     - Not built yet: ``plan:views`` in ``signoff/pending``.
+     - ``python -m orogen_analog.datasheet`` writes ``doc/NAME_datasheet.md`` and its plots, and
+       ``views/level_shifter_tb.sch`` pulses ``in`` with the switching bench's load, held within 5 %
+       of that bench by ``tests/test_xschem_tb.py`` (``doc/views.md``).
 
 .. list-table:: Found in our own work
    :header-rows: 1
