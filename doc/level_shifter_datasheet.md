@@ -64,12 +64,12 @@ signoff's report.json names its inputs by hash but no commit, so every run is ma
 
 | run | command | commit | started (UTC) | outcome | folder |
 |---|---|---|---|---|---|
-| A, extracted | `signoff run signoff/level_shifter.toml -j 6` | `65217e4` | 2026-12-25T19:41:32Z | SIGNOFF PASS | `build/signoff/level_shifter` |
-| B, schematic | `signoff sim signoff/level_shifter.toml switching enable --schematic --samples 0 -j 6 --out build/signoff/level_shifter.schematic` | `65217e4` | 2026-12-25T19:43:03Z | not a sign-off, exit status 0 | `build/signoff/level_shifter.schematic` |
+| A, extracted | `signoff run signoff/level_shifter.toml -j 5` | `8353220` | 2026-12-25T20:36:01Z | SIGNOFF PASS | `build/signoff/level_shifter` |
+| B, schematic | `signoff sim signoff/level_shifter.toml switching enable --schematic --samples 0 -j 5 --out build/signoff/level_shifter.schematic` | `8353220` | 2026-12-25T20:37:56Z | not a sign-off, exit status 0 | `build/signoff/level_shifter.schematic` |
 
-Run A was made on commit 65217e4a5e28cef219b3244020012d445b336377. At the start of the run the tree differed from the commit in 19 paths: `Makefile`, `benches/openloop.sp`, `benches/slew.sp`, `benches/switching.sp`, `pyproject.toml`, `signoff/ota.toml`, `src/orogen_analog/datasheet.py`, `src/orogen_analog/model_check.py`, `src/orogen_analog/templates/offset.sp.j2`, `src/orogen_analog/templates/openloop.sp.j2`, `src/orogen_analog/templates/slew.sp.j2`, `src/orogen_analog/templates/switching.sp.j2`, `tests/cases/datasheet/`, `tests/cases/verilog_a/`, `tests/faults/va_limits_swapped.patch`, `tests/test_datasheet.py`, `tests/test_verilog_a.py`, `views/ota_buffer.va`, `views/ota_rlcmfb.va`. Of the 11 inputs that signoff's report.json lists by hash, 4 are built and not committed (`build/gds/level_shifter.gds`, `build/gds/ota_buffer.gds`, `build/lef/level_shifter.lef`, `build/lef/ota_buffer.lef`), and 1 differs from the commit (`benches/switching.sp`).
+Run A was made on commit 835322013734b7c90c91b853622f0a05ddeabdae. The tree equalled the commit at the start and at the end of the run. Of the 11 inputs that signoff's report.json lists by hash, 4 are built and not committed (`build/gds/level_shifter.gds`, `build/gds/ota_buffer.gds`, `build/lef/level_shifter.lef`, `build/lef/ota_buffer.lef`), and every committed one equals the file in the commit.
 
-Run B was made on commit 65217e4a5e28cef219b3244020012d445b336377. At the start of the run the tree differed from the commit in 19 paths: `Makefile`, `benches/openloop.sp`, `benches/slew.sp`, `benches/switching.sp`, `pyproject.toml`, `signoff/ota.toml`, `src/orogen_analog/datasheet.py`, `src/orogen_analog/model_check.py`, `src/orogen_analog/templates/offset.sp.j2`, `src/orogen_analog/templates/openloop.sp.j2`, `src/orogen_analog/templates/slew.sp.j2`, `src/orogen_analog/templates/switching.sp.j2`, `tests/cases/datasheet/`, `tests/cases/verilog_a/`, `tests/faults/va_limits_swapped.patch`, `tests/test_datasheet.py`, `tests/test_verilog_a.py`, `views/ota_buffer.va`, `views/ota_rlcmfb.va`. During the run these changed: `tests/faults/va_limits_swapped.patch`, `views/ota_buffer.va`, `views/ota_rlcmfb.va`.
+Run B was made on commit 835322013734b7c90c91b853622f0a05ddeabdae. The tree equalled the commit at the start and at the end of the run.
 
 ## Waveforms
 
