@@ -81,12 +81,12 @@ signoff's report.json names its inputs by hash but no commit, so every run is ma
 
 | run | command | commit | started (UTC) | outcome | folder |
 |---|---|---|---|---|---|
-| A, extracted | `signoff run signoff/ota.toml -j 6` | `65217e4` | 2026-12-25T19:29:20Z | SIGNOFF FAIL (faults failed) | `build/signoff/ota` |
-| B, schematic | `signoff sim signoff/ota.toml openloop loopgain follower slew psrr cmrr noise compare --schematic --samples 0 -j 6 --out build/signoff/ota.schematic` | `65217e4` | 2026-12-25T19:41:11Z | not a sign-off, exit status 0 | `build/signoff/ota.schematic` |
+| A, extracted | `signoff run signoff/ota.toml -j 6` | `2fe0cbd` | 2026-12-25T20:48:54Z | SIGNOFF OPEN | `build/signoff/ota` |
+| B, schematic | `signoff sim signoff/ota.toml openloop loopgain follower slew psrr cmrr noise compare --schematic --samples 0 -j 6 --out build/signoff/ota.schematic` | `2fe0cbd` | 2026-12-25T20:58:41Z | not a sign-off, exit status 0 | `build/signoff/ota.schematic` |
 
-Run A was made on commit 65217e4a5e28cef219b3244020012d445b336377. At the start of the run the tree differed from the commit in 15 paths: `Makefile`, `benches/openloop.sp`, `benches/slew.sp`, `benches/switching.sp`, `pyproject.toml`, `src/orogen_analog/datasheet.py`, `src/orogen_analog/model_check.py`, `src/orogen_analog/templates/offset.sp.j2`, `src/orogen_analog/templates/openloop.sp.j2`, `src/orogen_analog/templates/slew.sp.j2`, `src/orogen_analog/templates/switching.sp.j2`, `tests/cases/datasheet/`, `tests/test_datasheet.py`, `views/ota_buffer.va`, `views/ota_rlcmfb.va`. During the run these changed: `signoff/ota.toml`, `src/orogen_analog/datasheet.py`, `tests/cases/verilog_a/`, `tests/faults/va_limits_swapped.patch`, `tests/test_verilog_a.py`, `views/ota_buffer.va`. Of the 18 inputs that signoff's report.json lists by hash, 3 are built and not committed (`build/gds/ota_conventional.gds`, `build/gds/ota_rlcmfb.gds`, `build/lef/ota_rlcmfb.lef`), and 2 differ from the commit (`benches/openloop.sp`, `benches/slew.sp`).
+Run A was made on commit 2fe0cbdad48a7a79face6ede24cf7e3b0ccaea1b. The tree equalled the commit at the start and at the end of the run. Of the 19 inputs that signoff's report.json lists by hash, 3 are built and not committed (`build/gds/ota_conventional.gds`, `build/gds/ota_rlcmfb.gds`, `build/lef/ota_rlcmfb.lef`), and every committed one equals the file in the commit.
 
-Run B was made on commit 65217e4a5e28cef219b3244020012d445b336377. At the start of the run the tree differed from the commit in 19 paths: `Makefile`, `benches/openloop.sp`, `benches/slew.sp`, `benches/switching.sp`, `pyproject.toml`, `signoff/ota.toml`, `src/orogen_analog/datasheet.py`, `src/orogen_analog/model_check.py`, `src/orogen_analog/templates/offset.sp.j2`, `src/orogen_analog/templates/openloop.sp.j2`, `src/orogen_analog/templates/slew.sp.j2`, `src/orogen_analog/templates/switching.sp.j2`, `tests/cases/datasheet/`, `tests/cases/verilog_a/`, `tests/faults/va_limits_swapped.patch`, `tests/test_datasheet.py`, `tests/test_verilog_a.py`, `views/ota_buffer.va`, `views/ota_rlcmfb.va`.
+Run B was made on commit 2fe0cbdad48a7a79face6ede24cf7e3b0ccaea1b. The tree equalled the commit at the start and at the end of the run.
 
 ## Waveforms
 
