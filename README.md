@@ -112,12 +112,13 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 ## CI time
 
-`.ci/run` took 38 min 5 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
-clean clone of commit 03cbc0c with `CI=true`, an empty HOME and the shared folder beside it. Of
-that, pytest took 322 s, the level shifter's configuration 221 s of benches (12 switching and 80
-mismatch runs on the extracted cell, 12 enable runs on the schematic of `ota_buffer`) and 22 s for
-its fault, and the OTA's benches over 12 corners and 160 mismatch samples on the extracted netlists
-with wire resistance 1568 s, with 80 s for the OTA's four faults. The commits after 03cbc0c change
-documents, the text of one pending row, and the own spacing check, which now shares the GDS loader
-of the layout check. The budget is 60 minutes on two cores, and the run
-is timed again whenever benches or cells are added.
+`.ci/run` took 38 min 24 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
+clean clone of commit 6149374 with `CI=true`, an empty HOME and the shared folder beside it, while
+other runs used the remaining cores of the machine. Of that, pytest took 369 s, with 45 s for the
+Verilog-A models against the extracted netlists. The level shifter's configuration took 221 s of
+benches (12 switching and 80 mismatch runs on the extracted shifter, 12 enable runs on the
+extracted `ota_buffer`) and 23 s for its fault. The OTA's benches over 12 corners and 160 mismatch
+samples on the extracted netlists with wire resistance took 1448 s, and its five faults 162 s, of
+which the Verilog-A fault rebuilds the models and extracts both cells in its own copy. The
+primitives took 44 s. The commits after 6149374 change documents only. The budget is 60 minutes on
+two cores, and the run is timed again whenever benches or cells are added.
