@@ -114,8 +114,9 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 `.ci/run` took 38 min 24 s of wall time under `taskset -c 0,1`, measured once on 2026-12-25 on a
 clean clone of commit 6149374 with `CI=true`, an empty HOME and the shared folder beside it, while
-other runs used the remaining cores of the machine. Of that, pytest took 369 s, with 45 s for the
-Verilog-A models against the extracted netlists. The level shifter's configuration took 221 s of
+other runs used the remaining cores of the machine. Of that, pytest took 369 s, of which the
+Verilog-A models against the extracted netlists take about 45 s (a separate run of
+`tests/test_verilog_a.py`). The level shifter's configuration took 221 s of
 benches (12 switching and 80 mismatch runs on the extracted shifter, 12 enable runs on the
 extracted `ota_buffer`) and 23 s for its fault. The OTA's benches over 12 corners and 160 mismatch
 samples on the extracted netlists with wire resistance took 1448 s, and its five faults 162 s, of
