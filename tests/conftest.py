@@ -22,15 +22,23 @@ def cases():
     return CASES
 
 
-@pytest.fixture(scope="session")
-def extracted():
-    """The netlist of ota_rlcmfb that signoff simulates, extracted from the GDS that make build wrote."""
+def extract(config, cell):
+    """The netlist of CELL that signoff simulates, extracted from the GDS that make build wrote."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/ota.toml", "ota_rlcmfb"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
-    return ROOT / "build" / "extracted" / "ota_rlcmfb.spice"
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    return extract("signoff/ota.toml", "ota_rlcmfb")
+
+
+@pytest.fixture(scope="session")
+def extracted_buffer():
+    return extract("signoff/level_shifter.toml", "ota_buffer")
 
 
 @pytest.fixture(scope="session")

@@ -132,16 +132,6 @@ def test_speed_needs_both_runs():
 # MODEL AGAINST THE EXTRACTED NETLISTS
 
 @pytest.fixture(scope="module")
-def extracted_buffer(root):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/level_shifter.toml", "ota_buffer"], cwd=root,
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return root / "build" / "extracted" / "ota_buffer.spice"
-
-
-@pytest.fixture(scope="module")
 def model_rows(root, extracted, extracted_buffer, tmp_path_factory):
     out = tmp_path_factory.mktemp("model_check")
     osdi = {}

@@ -11,6 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import netlist
 from .benches import SWITCHING
 
 RECORD = "run.json"
@@ -178,22 +179,7 @@ PINS = {
 
 
 def subckt_ports(path, cell):
-    """Ports of CELL's .subckt line, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"no netlist at {path}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise DatasheetError(f"{path} has no .subckt {cell}")
+    return netlist.subckt_ports(path, cell, DatasheetError)
 
 
 def pin_rows(ports, cell):

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, circuit, ngspice, record
+from . import benches, circuit, netlist, ngspice, record
 
 # TOLERANCES at tt, model against the extracted netlist: (kind, bound, unit)
 # The two slew rates are held to 0.45 V/us each, under half of their 1.05 V/us gap, because at vout both
@@ -144,12 +144,8 @@ def table(rows):
 
 # DECKS
 
-def ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise ModelCheckError(f"{netlist}: no .subckt {cell}")
+def ports(path, cell):
+    return netlist.subckt_ports(path, cell, ModelCheckError)
 
 
 def model_cell(cell, pins):

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import netlist
+
 CELLS = ["ota_rlcmfb", "level_shifter", "ota_buffer"]
 XSCHEM_VERSION = "3.4.7"
 
@@ -33,22 +35,7 @@ class SymbolError(ValueError):
 
 
 def subckt_ports(path, cell):
-    """Ports of .subckt CELL in a SPICE file, in their order."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SymbolError(f"{path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word and not word.lower().startswith("params:")]
-    raise SymbolError(f"{path}: no .subckt {cell}")
+    return netlist.subckt_ports(path, cell, SymbolError)
 
 
 def roles(cell, ports):

@@ -75,6 +75,20 @@ def _need(table, key, kind, where):
     return record.need(table, key, kind, where, FloorplanError)
 
 
+def _supplies(data, ports, where):
+    supplies = tuple(_need(data, "supplies", list, where))
+    if len(supplies) not in (2, 3) or len(set(supplies)) != len(supplies) or not all(net in ports for net in supplies):
+        raise FloorplanError(f"{where}: supplies are two or three rail nets among the ports, top, bottom and left")
+    return supplies
+
+
+def _position(entry, here):
+    at = _need(entry, "at", list, here)
+    if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
+        raise FloorplanError(f"{here}: at is [x, y] in um")
+    return float(at[0]), float(at[1])
+
+
 def _array(root, cell):
     """The record of an array and its drawing."""
     source = root / "designs" / f"{cell}.toml"
@@ -92,11 +106,7 @@ def parse(data, root, where="floorplan"):
     kit = _need(data, "kit", str, where)
     pdk.rules(kit)
     schematic = circuit.load(root / _need(data, "circuit", str, where))
-    supplies = tuple(_need(data, "supplies", list, where))
-    if len(supplies) not in (2, 3) or len(set(supplies)) != len(supplies) \
-            or not all(net in schematic.ports for net in supplies):
-        raise FloorplanError(f"{where}: supplies are two or three rail nets among the ports, "
-                             f"top, bottom and left")
+    supplies = _supplies(data, schematic.ports, where)
     space = record.positive(_need(data, "space", float, where), "space", where, FloorplanError)
 
     arrays = {}
@@ -105,10 +115,7 @@ def parse(data, root, where="floorplan"):
         here = f"{where}: array {name}"
         if name in arrays:
             raise FloorplanError(f"{here}: placed twice")
-        at = _need(entry, "at", list, here)
-        if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
-            raise FloorplanError(f"{here}: at is [x, y] in um")
-        arrays[name] = Array(name, float(at[0]), float(at[1]), dict(entry.get("nets", {})), *_array(root, name))
+        arrays[name] = Array(name, *_position(entry, here), dict(entry.get("nets", {})), *_array(root, name))
 
     routes = []
     for index, entry in enumerate(_need(data, "route", list, where)):
@@ -439,16 +446,7 @@ class Assembly:
 
 
 def subckt_ports(path, cell):
-    """The ports of .subckt CELL in a SPICE file."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FloorplanError(f"no schematic at {path}: {error}") from None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return tuple(words[2:])
-    raise FloorplanError(f"{path}: no .subckt {cell}")
+    return tuple(netlist.subckt_ports(path, cell, FloorplanError, "schematic"))
 
 
 def parse_assembly(data, root, where="floorplan"):
@@ -457,9 +455,7 @@ def parse_assembly(data, root, where="floorplan"):
     kit = _need(data, "kit", str, where)
     pdk.rules(kit)
     ports = subckt_ports(root / _need(data, "schematic", str, where), cell)
-    supplies = tuple(_need(data, "supplies", list, where))
-    if len(supplies) not in (2, 3) or not all(net in ports for net in supplies):
-        raise FloorplanError(f"{where}: supplies are two or three rail nets among the ports, top, bottom and left")
+    supplies = _supplies(data, ports, where)
     space = record.positive(_need(data, "space", float, where), "space", where, FloorplanError)
 
     blocks = {}
@@ -468,15 +464,13 @@ def parse_assembly(data, root, where="floorplan"):
         here = f"{where}: block {name}"
         if name in blocks:
             raise FloorplanError(f"{here}: placed twice")
-        at = _need(entry, "at", list, here)
-        if len(at) != 2 or not all(isinstance(value, (int, float)) for value in at):
-            raise FloorplanError(f"{here}: at is [x, y] in um")
+        x, y = _position(entry, here)
         plan = load(root / "designs" / f"{name}_floorplan.toml", root)
         nets = dict(entry.get("nets", {}))
         for port in nets:
             if port not in plan.ports:
                 raise FloorplanError(f"{here}: {port} is no pin of {name}")
-        blocks[name] = Block(name, float(at[0]), float(at[1]), nets, plan)
+        blocks[name] = Block(name, x, y, nets, plan)
 
     links = []
     for index, entry in enumerate(data.get("link", [])):
