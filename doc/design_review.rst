@@ -567,3 +567,9 @@ those commits (``doc/ota_rlcmfb.md``).
        above en. They couple 6.9 fF.
      - ``python -m orogen_analog.wiring`` on the extracted ``ota_buffer``, whose wiring the switching
        bench adds to its load.
+   * - P16
+     - With vddl absent nothing holds x, so out_b is not at a logic level and its inverter draws
+       current from vdd.
+     - minor
+     - The design note, datasheets and views note say so.
+     - No bench; no locked corner has vddl absent.

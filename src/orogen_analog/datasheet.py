@@ -149,9 +149,9 @@ ABOUT = {
     "level_shifter": (
         "`level_shifter` turns `in`, a 1.8 V logic signal on `vddl`, into the 3.3 V `out` and `out_b` that "
         "drive the power-down inputs `en` and `en_b` of `ota_rlcmfb`. Two pull-downs set a cross-coupled PMOS "
-        "latch, and two inverters buffer its nodes. The cell draws no static current in either state, and with "
-        "`vddl` absent it comes up with `out` low, so the OTA comes up off. The design note is "
-        "`doc/level_shifter.md`."
+        "latch, and two inverters buffer its nodes. The cell draws no static current in either state while "
+        "`vddl` is present. With `vddl` absent, `out` comes up low and the OTA stays off, but `out_b` is not at "
+        "a logic level and the cell draws static current from `vdd`. The design note is `doc/level_shifter.md`."
     ),
     "ota_buffer": (
         "`ota_buffer` is `ota_rlcmfb` with `level_shifter` in front of its power-down inputs, so that the OTA "
@@ -938,6 +938,7 @@ def powerdown_section(root, run, cell):
                  f"copy together, measured on `ota_buffer` in the enable bench.")
     if cell == "ota_rlcmfb":
         return text + [""]
+    text[-1] += " ioff holds with `vddl` present. With `vddl` absent the level shifter draws static current from `vdd`."
     text += ["", "### Bias source of the enable time", "",
              f"The enable bench feeds IREF = {iref_ua(root):g} uA into `ibias` from `vdd` through a small cascoded "
              f"PMOS copy ({size}) of a bench reference, in place of the 40/20 um copy of the other benches. In "

@@ -17,7 +17,7 @@ Both cells are laid out. `level_shifter` is extracted with wire resistance and `
 | MSB | pfet_g5v0d10v5 | vdd | xb | vdd | 10 / 2 | skew capacitor, xb to vdd |
 | MSX | nfet_g5v0d10v5 | vss | x | vss | 10 / 2 | skew capacitor, x to vss |
 
-There is no static current in either state. With vddl absent, `in` and `in_b` are both low, both pull-downs are off, and the latch keeps the state that it powers up in. MSB pulls xb up with vdd and MSX holds x at vss, so the latch comes up with xb high and `out` low, and the OTA comes up off.
+There is no static current in either state while vddl is present. With vddl absent, `in` and `in_b` are both low, both pull-downs are off, and the latch keeps the state that it powers up in. MSB pulls xb up with vdd, so `out` comes up low and the OTA comes up off. Nothing holds x, though. It is left between the rails, so `out_b` is not at a logic level and the out_b inverter draws current from vdd until vddl comes up.
 
 ## Sizing
 

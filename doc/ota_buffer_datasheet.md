@@ -59,7 +59,7 @@ The extracted column is run A, on the netlists extracted from the layout, and it
 
 ## Power-down
 
-With `en_1v8` low, so that the level shifter drives `en` low and `en_b` high, the reference path from `ibias` is open, nb, d and vbr are pulled to `vss` and node c to `vdd`, so every device of the signal path is off. `vo` and `vout` are then high-impedance, and no internal node floats. `inp` and `inn` are gates and draw no current. The `ioff` row is 0.20609 nA at tt and 4.5558 nA at ff_2v7_hot in run A, the vdd and vddl pins and the IREF copy together, measured on `ota_buffer` in the enable bench.
+With `en_1v8` low, so that the level shifter drives `en` low and `en_b` high, the reference path from `ibias` is open, nb, d and vbr are pulled to `vss` and node c to `vdd`, so every device of the signal path is off. `vo` and `vout` are then high-impedance, and no internal node floats. `inp` and `inn` are gates and draw no current. The `ioff` row is 0.20609 nA at tt and 4.5558 nA at ff_2v7_hot in run A, the vdd and vddl pins and the IREF copy together, measured on `ota_buffer` in the enable bench. ioff holds with `vddl` present. With `vddl` absent the level shifter draws static current from `vdd`.
 
 ### Bias source of the enable time
 

@@ -98,7 +98,7 @@ The OTA model is built as follows:
 - The currents of M3P and M6 into vo are multiplied by tanh(V/v_sat), where V is the voltage from vo to their own rail and v_sat is 0.2 V. Near a rail the device runs out of headroom, and past it the current reverses, so vo and vout stay between vss and vdd without a hard clip. At rest the factor differs from 1 by less than 3e-6 at every corner.
 - vo has ro to mid-supply and c_vo to vss, and Rs is a real resistor from vo to vout.
 - vdd carries iq less IREF, and ibias sinks IREF while en is high and en_b low.
-- In `ota_buffer`, en_1v8 is compared with vddl/2. With it low the output, the bias and ibias are off and vdd draws ioff. After the rising edge a timer holds the bias off for t_start. A constant-rate timer is used, because an exponential one with a 14 us time constant switched on at about 7 us under KLU and at 9.9 us under ngspice's default solver.
+- In `ota_buffer`, en_1v8 is compared with vddl/2. With it low the output, the bias and ibias are off and vdd draws ioff. After the rising edge a timer holds the bias off for t_start. A constant-rate timer is used, because an exponential one with a 14 us time constant switched on at about 7 us under KLU and at 9.9 us under ngspice's default solver. The model does not represent `vddl` absent, where the level shifter draws static current.
 
 These parameters are held over the corners:
 
