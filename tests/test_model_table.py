@@ -148,6 +148,19 @@ def test_run_of_other_benches_or_corners_is_refused(command, message):
         model_table.check_command({"command": command}, "signoff/ota.toml", benches)
 
 
+CORNER = '[[corner]]\nname = "{}"\nprocess = "{}"\nvdd = {}\ntemp = {}\n'
+
+
+def test_crossing_is_not_a_table_corner(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "x.toml").write_text('include = "signoff/x.limits.toml"\n')
+    (tmp_path / "signoff" / "x.limits.toml").write_text(
+        CORNER.format("tt", "tt", 3.3, 27) + CORNER.format(LEFT_OUT, "sf", 3.6, -40)
+        + CORNER.format("ss_2v7_hot", "ss", 2.7, 125) + CORNER.format("ss_2v7_hot_rlow", "ss", 2.7, 125))
+    corners = model_table.table_corners(tmp_path, "signoff/x.toml")
+    assert [corner.name for corner in corners] == ["tt", "ss_2v7_hot"]
+
+
 def test_limits_without_the_corner_left_out_are_refused(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "x.toml").write_text('include = "signoff/x.limits.toml"\n')
@@ -282,9 +295,17 @@ def test_unchanged_inputs_pass(history):
     model_table.check_inputs(folder, entry, "ota_rlcmfb")
 
 
+def test_crossing_added_since_the_run_passes(history):
+    folder, entry = history
+    commit_change(folder, "signoff/ota.limits.toml", CORNER.format("ss_2v7_hot_rlow", "ss", 2.7, 125))
+    model_table.check_inputs(folder, entry, "ota_rlcmfb")
+
+
 @pytest.mark.parametrize("path, text", [
     ("signoff/ota.toml", '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n'),
     ("signoff/ota.limits.toml", '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 2.7\ntemp = -40\n'),
+    ("signoff/ota.limits.toml", '[[corner]]\nname = "ss_2v7_hot_rlow"\nprocess = "ss"\nvdd = 2.7\ntemp = -40\n'
+                                '[[corner]]\nname = "ss_2v7_hot_rlow_2"\nprocess = "ss"\nvdd = 2.7\ntemp = 125\n'),
     ("cells/ota_rlcmfb.spice", "* changed\n"),
     ("benches/slew.sp", "* changed\n"),
 ])

@@ -12,6 +12,9 @@ from pathlib import Path
 from . import datasheet, ngspice, record
 
 LEFT_OUT = "sf_3v6_cold"
+# The table has no res or cap axis, so ss devices with low passives would land on the coordinates of
+# ss_2v7_hot with another Rs. Such a crossing is never fitted.
+CROSSINGS = ("ss_2v7_hot_rlow",)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 REFERENCE_VDD = 3.3
 REFERENCE_CELSIUS = 27.0
@@ -102,7 +105,7 @@ def table_corners(root, config):
         raise ModelTableError(f"{settings['include']}: no corner {LEFT_OUT} to leave out")
     if "tt" not in names:
         raise ModelTableError(f"{settings['include']}: no corner tt")
-    return [corner for corner in corners if corner.name != LEFT_OUT]
+    return [corner for corner in corners if corner.name != LEFT_OUT and corner.name not in CROSSINGS]
 
 
 def check_command(entry, config, benches):
@@ -161,10 +164,18 @@ def check_inputs(root, entry, cell):
         raise ModelTableError(f"the run's commit {commit} is not in the history of HEAD")
     changed = datasheet.git(root, "diff", "--name-only", commit, "HEAD", "--", *files).split()
     for path, parts in ((config, CONFIG_PARTS), (limits, LIMITS_PARTS)):
-        if committed_toml(root, commit, path, parts) != committed_toml(root, "HEAD", path, parts):
+        if fitted(committed_toml(root, commit, path, parts)) != fitted(committed_toml(root, "HEAD", path, parts)):
             changed.append(f"{path} ({', '.join(parts)})")
     if changed:
         raise ModelTableError(f"{', '.join(changed)} changed between the run's commit {commit[:7]} and HEAD")
+
+
+def fitted(parts):
+    """The parts of a file less the crossings, which no table reads."""
+    if isinstance(parts.get("corner"), list):
+        parts = dict(parts, corner=[entry for entry in parts["corner"]
+                                    if not isinstance(entry, dict) or entry.get("name") not in CROSSINGS])
+    return parts
 
 
 def run_log_figures(path):
