@@ -6,9 +6,10 @@ A finding is covered by the test or run named in its row. Until that test exists
 names the entry of ``signoff/pending`` that stands for it. The second table holds the cases
 of the second review of the plan, the third the review of the OTA layout, the fourth the review
 of the level shifter, the stretch rows and the views, the fifth the review of the next release
-with the probes that the review of 8bf8773 ran, and the last what we found ourselves while
-building. "The run at 106dc2c" and "the run at 05c6766" are ``signoff run signoff/ota.toml`` at
-those commits (``doc/ota_rlcmfb.md``).
+with the probes that the review of 8bf8773 ran, the sixth the review of 5 V operation, the stress
+check and the corner crossings, and the last what we found ourselves while building. "The run at
+106dc2c" and "the run at 05c6766" are ``signoff run signoff/ota.toml`` at those commits
+(``doc/ota_rlcmfb.md``).
 
 .. list-table:: First review
    :header-rows: 1
@@ -328,7 +329,8 @@ those commits (``doc/ota_rlcmfb.md``).
      - The stress check judges the operating point against the rating and the transient against
        the rating plus 2 %, a MIM that can see the rail is two in series, and benches save only
        the nets at device terminals.
-     - Not built. ``plan:5v:configs`` and ``plan:stress:faults:stress_rating_raised``.
+     - Not built. ``plan:stress:check``, ``plan:stress:faults:stress_rating_raised`` and the
+       ``stress_margin`` rows of every configuration in ``signoff/pending``.
    * - N5
      - A ramp alone starts a PTAT core without its start-up branch, so ``startup_removed`` is not
        caught.
@@ -397,6 +399,57 @@ those commits (``doc/ota_rlcmfb.md``).
        subcircuit defined twice or unknown, which must fail); ``tests/test_datasheet.py``,
        ``tests/test_datasheet_figures.py`` and ``tests/test_datasheet_benches.py``
        (``doc/views.md``, Datasheets).
+
+.. list-table:: Review of 5 V operation, the stress check and the corner crossings
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - The level shifter's input inverter is built from 1.8 V devices on vddl, which is 1.98 V at
+       ff_2v7_hot, ff_3v6_cold and fs_3v6_cold, past their 1.95 V rating.
+     - serious
+     - A level shifter without 1.8 V devices past their rating, checked against switching and delay
+       at ss_2v7_cold with vddl at 1.62 V, or the miss listed with its figure.
+     - Not built. ``level_shifter:spec:stress_margin`` in ``signoff/pending``.
+   * - S1
+     - A stress check that does not know ``res_high_po``, or reads only the named piece of an rc
+       net, fails every sound block or judges the wrong voltage.
+     - serious
+     - Poly resistors are known and not judged, only the cell under test is judged, and the bench
+       saves every node that a device terminal touches.
+     - Not built. ``plan:stress:check``.
+   * - S2
+     - At ff and 5.5 V the enable edge drops d below vss through the charge of a 20/8 um switch,
+       and the gate of M4P sees past its rating.
+     - serious
+     - Power-down switches sized for the charge that they release; the stress bench drives the
+       enable edge with the level shifter's own edge.
+     - Not built. ``plan:ota_5v:spec:stress_margin``.
+   * - S3
+     - iq at mean plus three sigma exceeds the row at ff, 5.5 V and -40 C for a design at the
+       sizing rule's edge.
+     - serious
+     - The hand analysis holds mean plus three sigma under the row at that corner.
+     - Not built. ``plan:ota_5v:spec:iq_mismatch``.
+   * - S4
+     - The yield row with ss_2v7_hot_rlow among its corners would fail from the copy of the lock.
+     - serious
+     - The crossing is a locked corner with its own row ``yield_rlow``, which is listed until the
+       OTA is mended. The yield row keeps its two corners.
+     - ``signoff run signoff/ota.toml``, where every binding row is met at the new corner and
+       ``yield_rlow`` reads 0.85; ``ota:spec:yield_rlow`` in ``signoff/pending`` (``doc/ota_rlcmfb.md``,
+       The crossing ss_2v7_hot_rlow).
+   * - S5
+     - The whole release, about 1,200 runs, does not fit the CI budget.
+     - serious
+     - pytest over the cores, the Verilog-A check reading signoff's report, transients cut to
+       the edges, shared operating points; a configuration that would pass 50 minutes waits.
+     - The timed run in the README (CI time) for the configurations that exist.
 
 .. list-table:: Found in our own work
    :header-rows: 1

@@ -187,6 +187,19 @@ The deck's pm is the least phase margin anywhere the loop gain is above one, whi
 
 Over the samples at ff_3v6_cold the least pm spreads with a sigma of 2.0 degrees and follows the loop's gain (correlation -0.98), so a sample with a higher Kenh has less margin. With Rs at 17 um the samples' mean is 46.7 degrees, 0.9 sigma above 45, and 39 of 200 samples fail, against 12 of 200 with seed 20261226 at de98753 with Rs at 18 um. The own row `mismatch:ota:pm_ff_3v6_cold` stands in `signoff/pending` with these figures. At ff_2v7_hot, which no row of the specification samples, the dip without mismatch sits 0.08 degrees above 45, and 92 of 200 samples fail. It was 46.33 degrees there with Rs at 18 um, so this corner was thin before the change too. The own row `mismatch:ota:pm_ff_2v7_hot` stands in `signoff/pending` for it. Shortening Rs traded this margin for follower_bw and for the nominal pm at ss_2v7_cold that the margin to keep asks for. A lower Kenh raises the dip (T8 under Stretch rows) but costs slew.
 
+### The crossing ss_2v7_hot_rlow
+
+The lock now holds ss devices at 2.7 V and 125 C with res and cap low as a corner of its own, and the row `yield_rlow` samples mismatch there (design review S4). The figures are from `signoff run signoff/ota.toml --only spec` on the lock copy of e4df0fe, extracted, beside ss_2v7_hot of the same run:
+
+| corner | iq (uA) | gain (dB) | ugf (MHz) | zero (MHz) | pm (deg) | slew (V/us) |
+|---|---|---|---|---|---|---|
+| ss_2v7_hot | 10.72 | 66.59 | 17.51 | 7.81 | 53.03 | 8.318 |
+| ss_2v7_hot_rlow | 10.72 | 66.59 | 14.94 | 10.40 | 48.46 | 10.61 |
+
+The devices are the same, so iq and gain do not move. The low sheet shortens Rs, and the zero 1/(2 pi Rs CL) moves up from 7.8 to 10.4 MHz, further above the pole of a and b, so it gives back less phase at the crossover. pm falls by 4.6 degrees to 48.46, the least of the 13 corners, and the faster edge at vout raises the slew. Every binding row is met there without mismatch. Under mismatch 6 of 40 samples fail `together`, each on pm (least 43.66 deg, sample 6 of the run), so `yield_rlow` reads 0.85 against 0.95 and stands in `signoff/pending` until the OTA is mended. The review's probe found 28 of 40 at this corner. ugf_over_conventional (stretch) is least here, 5.05 against at least 5.
+
+The Verilog-A tables have no res or cap axis, so `model_table` leaves this corner out of the fit.
+
 ## Shift of the binding rows
 
 `python -m orogen_analog.shifts` on the two columns above, at the corner of least margin after extraction:

@@ -145,7 +145,7 @@ The tables are written by `python -m orogen_analog.model_table` from two recorde
 .venv/bin/python -m orogen_analog.model_table
 ```
 
-The generator reads every locked corner of the run's configuration except sf_3v6_cold, which it leaves out so that only the fit answers there. The recorded run printed the netlist's figures at sf_3v6_cold too, and they were on screen before the bounds there were set, so those bounds rest on the leave-one-out errors below rather than on a corner nobody had seen. The OTA's table has the corners of `signoff/ota.limits.toml`, whose sf corner is sf_2v7_hot, and the buffer's table those of `signoff/level_shifter.limits.toml`, whose sf corner is sf_2v7_cold. It refuses a run without a record or commit, a `values.csv` that is not the recorded one, a run that did not end cleanly, a command with other benches, samples, corners, `--schematic` or `--at`, a log that disagrees with `values.csv`, and a run whose cells, designs, benches, bench settings or corners differed from its commit or have changed since. Each table names the run, the command, the commit and the hash of `values.csv`. `python -m orogen_analog.model_table --analysis` prints the error that the fit leaves at each table corner, and the error when that corner is left out of the fit.
+The generator reads every locked corner of the run's configuration except sf_3v6_cold, which it leaves out so that only the fit answers there. It also leaves out ss_2v7_hot_rlow, ss devices with res and cap low, because the table has no res or cap axis and the corner sits at the coordinates of ss_2v7_hot with a shorter Rs. A change to that corner alone does not stale the recorded run, and the model is not yet checked there. The recorded run printed the netlist's figures at sf_3v6_cold too, and they were on screen before the bounds there were set, so those bounds rest on the leave-one-out errors below rather than on a corner nobody had seen. The OTA's table has the corners of `signoff/ota.limits.toml`, whose sf corner is sf_2v7_hot, and the buffer's table those of `signoff/level_shifter.limits.toml`, whose sf corner is sf_2v7_cold. It refuses a run without a record or commit, a `values.csv` that is not the recorded one, a run that did not end cleanly, a command with other benches, samples, corners, `--schematic` or `--at`, a log that disagrees with `values.csv`, and a run whose cells, designs, benches, bench settings or corners differed from its commit or have changed since. Each table names the run, the command, the commit and the hash of `values.csv`. `python -m orogen_analog.model_table --analysis` prints the error that the fit leaves at each table corner, and the error when that corner is left out of the fit.
 
 ### Check over the corners
 
