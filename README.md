@@ -132,26 +132,29 @@ The kit is taken from `$PDK_ROOT/sky130A`. The Makefile installs the package in 
 
 ## CI time
 
-`.ci/run` took 38 min 34 s of wall time under `taskset -c 0,1`, measured once on 2026-12-26 on a
-clean clone of commit 234b819 with `CI=true`, an empty HOME and the shared folder beside it, while
-other runs used the remaining cores of the machine. The same measurement took 36 min 49 s at
-1d59153, after `mismatch_dc` and before the datasheet tests, and 43 min 34 s at 8bf8773, with the
-lock as it stood at that commit. The groups:
+`.ci/run` took 46 min 42 s of wall time under `taskset -c 0,1`, measured once on 2026-12-26 on a
+clean clone of commit 834ee30 with `CI=true`, an empty HOME and the shared folder beside it, while
+other runs used the remaining cores of the machine. That commit added the locked corner
+`ss_2v7_hot_rlow` to `ota` and the row `yield_rlow`, which samples it 40 times. The same
+measurement took 38 min 34 s at 234b819, 36 min 49 s at 1d59153, after `mismatch_dc` and before the
+datasheet tests, and 43 min 34 s at 8bf8773, with the lock as it stood at that commit. The groups:
 
-| group | 8bf8773 | 1d59153 | 234b819 | runs at 234b819 |
-|---|---|---|---|---|
-| pytest | 437 s (491 tests) | 507 s (735 tests) | 540 s (769 tests) | |
-| `level_shifter` benches | 272 s | 231 s | 259 s | 12 enable, 12 switching, 80 switching mismatch |
-| `level_shifter` faults | 26 s | 35 s | 42 s | pulldown_small, lef_pin_walled |
-| `ota` benches | 1618 s | 1088 s | 1132 s | 96 corner runs, 80 mismatch, 80 mismatch_dc |
-| `ota` faults | 167 s | 254 s | 255 s | five faults |
-| `primitives` benches and faults | 50 s | 51 s | 48 s | 36 corner runs, 40 pair mismatch |
+| group | 8bf8773 | 1d59153 | 234b819 | 834ee30 | runs at 834ee30 |
+|---|---|---|---|---|---|
+| pytest | 437 s (491 tests) | 507 s (735 tests) | 540 s (769 tests) | 546 s (772 tests) | |
+| `level_shifter` benches | 272 s | 231 s | 259 s | 248 s | 12 enable, 12 switching, 80 switching mismatch |
+| `level_shifter` faults | 26 s | 35 s | 42 s | 45 s | pulldown_small, lef_pin_walled |
+| `ota` benches | 1618 s | 1088 s | 1132 s | 1589 s | 104 corner runs, 120 mismatch, 80 mismatch_dc |
+| `ota` faults | 167 s | 254 s | 255 s | 276 s | five faults |
+| `primitives` benches and faults | 50 s | 51 s | 48 s | 51 s | 36 corner runs, 40 pair mismatch |
 
 At 8bf8773 the OTA ran its whole mismatch deck, with loop gain and a slew transient, for 160
 samples. The offset row and `iq_mismatch` now read `mismatch_dc`, an operating point of the same
-follower, so 80 of those runs take about 1.6 s each instead of 12.4 s. The compare bench is the
-costliest corner bench, 47 s a run. pytest grew with the OpenROAD pin access test, the xschem test
-of the buffer's enable, the Verilog-A models at four corners, which the fault `va_limits_swapped`
-runs again in its own copy, and the datasheet benches' tests. The benches of the datasheets and
-`large_step` run only under `signoff sim`, outside CI. The budget is 60 minutes on two cores, and
-the run is timed again whenever benches or cells are added.
+follower, so 80 of those runs take about 1.6 s each instead of 12.4 s. The new corner adds eight
+corner runs and the 40 samples of `yield_rlow`, each a whole mismatch deck, which is most of the
+457 s that the OTA's benches grew by. The compare bench is the costliest corner bench, 47 s a run.
+pytest grew with the OpenROAD pin access test, the xschem test of the buffer's enable, the
+Verilog-A models at four corners, which the fault `va_limits_swapped` runs again in its own copy,
+and the datasheet benches' tests. The benches of the datasheets and `large_step` run only under
+`signoff sim`, outside CI. The budget is 60 minutes on two cores, and the run is timed again
+whenever benches, corners or cells are added.

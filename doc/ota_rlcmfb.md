@@ -189,7 +189,7 @@ Over the samples at ff_3v6_cold the least pm spreads with a sigma of 2.0 degrees
 
 ### The crossing ss_2v7_hot_rlow
 
-The lock now holds ss devices at 2.7 V and 125 C with res and cap low as a corner of its own, and the row `yield_rlow` samples mismatch there (design review S4). The figures are from `signoff run signoff/ota.toml --only spec` on the lock copy of e4df0fe, extracted, beside ss_2v7_hot of the same run:
+The lock now holds ss devices at 2.7 V and 125 C with res and cap low as a corner of its own, and the row `yield_rlow` samples mismatch there (design review S4). The figures are from `signoff run signoff/ota.toml --only spec` on the lock copy of e4df0fe, extracted, beside ss_2v7_hot of the same run. The CI run of 834ee30 read the same figures at the new corner.
 
 | corner | iq (uA) | gain (dB) | ugf (MHz) | zero (MHz) | pm (deg) | slew (V/us) |
 |---|---|---|---|---|---|---|
