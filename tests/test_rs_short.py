@@ -2,9 +2,9 @@ import csv
 import re
 import shutil
 import subprocess
-import tomllib
 
 from orogen_analog import wiring
+from orogen_analog.sizing import common
 
 CONFIG = """include = "signoff/ota.limits.toml"
 
@@ -54,6 +54,6 @@ def test_shorted_rs_fails_pm_after_extraction(root, extracted):
     values = root / "build" / "signoff" / "rs_short.sim.loopgain" / "spec" / "values.csv"
     with values.open() as handle:
         margins = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "pm"]
-    assert len(margins) == len(tomllib.loads((root / "signoff" / "ota.limits.toml").read_text())["corner"])
+    assert len(margins) == len(common.corners(root / "signoff" / "ota.limits.toml"))
     print("pm with Rs shorted, deg:", " ".join(f"{margin:.1f}" for margin in margins))
     assert min(margins) < 45

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 
 import pytest
 
@@ -25,8 +24,7 @@ def test_committed_records_are_what_sizing_writes(root, designs):
 def test_kenh_band_and_iq_margin_at_every_corner(root, designs):
     rlcmfb, _ = designs
     iq_max = sizing.limit(root / LIMITS, "iq", "max")
-    corners = tomllib.loads((root / LIMITS).read_text())["corner"]
-    assert list(rlcmfb["analysis"]) == [corner["name"] for corner in corners]
+    assert list(rlcmfb["analysis"]) == [corner.name for corner in common.corners(root / LIMITS)]
     for figures in rlcmfb["analysis"].values():
         assert sizing.KENH_BAND[0] <= figures["kenh"] <= sizing.KENH_BAND[1]
         assert figures["iq_ua"] <= iq_max - sizing.IQ_MARGIN_UA
